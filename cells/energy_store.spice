@@ -1,0 +1,34 @@
+* energy store
+* PRE high steers I_P into C_S. DIS joins C_S to OUT for a one, DUMP returns
+* C_S (and OUT through DIS) to VSS. The _B inputs are the complements, timed
+* with their partners, and drive the half-size charge compensation dummies.
+
+.subckt energy_store VDD VSS IP OUT PRE PRE_B DIS DIS_B DUMP DUMP_B
+
+* storage capacitor, 4 pF so the pulse droops little into the ladder
+XCS cs VSS cap_cmim w=51.6u l=51.6u
+
+* precharge steering pair
+* 8u in its own well on IP keeps IP near 0.6 V, inside the mirror's headroom
+XMPRE cs PRE_B IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* away path matches the precharge switch, so IP barely moves when it steers
+XMAWAY VSS PRE IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* discharge switch, about 12 ohm, the source resistance the ladder expects
+XMDIS OUT DIS cs VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+* discharge dummies, half size on each side, take back the channel and
+* overlap charge of DIS so that it reaches neither C_S nor the ladder
+XMDISC1 cs DIS_B cs VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+
+* dump switch, about 10 ohm, 40 ps with C_S against a 260 ps DUMP window
+XMDUMP cs DUMP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+* dump dummy takes back the charge that DUMP leaves on C_S, sized by
+* simulation (28u and 30u leave -0.7 and +0.5 mV at tt)
+XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=29u l=0.13u ng=4 as=7.685p ad=5.51p ps=45.62u pd=30.52u
+
+* wire loads
+XW1 cs VSS cparasitic c=20f
+XW2 OUT VSS cparasitic c=15f
+XW3 IP VSS cparasitic c=5f
+.ends energy_store

@@ -1,0 +1,131 @@
+* pulse driver
+* Each rising CLK edge opens one window. PRE falls, DIS rises for a one, DUMP
+* rises about 150 ps later while DIS is still high (at the edge for a zero), DIS falls, PRE rises and
+* DUMP falls last. HOLD, or a clock stopped for about 40 ns, keeps PRE low and
+* DUMP high. Each complement leaves through as many stages as its partner (a
+* transmission gate stands in for the extra inverter), so the edges meet at
+* the store's compensation dummies.
+
+.subckt pulse_driver CLK SEND HOLD VDD VSS PRE PRE_B DIS DIS_B DUMP DUMP_B
+
+* clock input buffer
+xin1 CLK ck_b VDD VSS drv_inv wn=0.5u wp=1u
+xin2 ck_b c0 VDD VSS drv_inv wn=2u wp=4u
+
+* delay line taps
+* c2_b ends DIS, c3_n ends DUMP
+xd1 c0 d1 VDD VSS drv_inv wn=1u wp=2u
+xd2 d1 d2 VDD VSS drv_inv wn=1u wp=2u
+xd3 d2 d3 VDD VSS drv_inv wn=1u wp=2u
+xd4 d3 d4 VDD VSS drv_inv wn=1u wp=2u
+xd5 d4 d5 VDD VSS drv_inv wn=1u wp=2u
+xd6 d5 d6 VDD VSS drv_inv wn=1u wp=2u
+xd7 d6 c2_b VDD VSS drv_inv wn=1u wp=2u
+xd8 c2_b d8 VDD VSS drv_inv wn=0.5u wp=1u
+xd9 d8 d9 VDD VSS drv_inv wn=0.5u wp=1u
+xd10 d9 d10 VDD VSS drv_inv wn=0.5u wp=1u
+xd11 d10 c3_n VDD VSS drv_inv wn=0.5u wp=1u
+
+* window gates
+xgwin c0 c2_b win_b VDD VSS drv_nand2 wn=1u wp=1u
+xgsend SEND idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
+xisend send_n send_ok VDD VSS drv_inv wn=1u wp=2u
+xgdis c0 c2_b send_ok dis_n VDD VSS drv_nand3 wn=3u wp=2u
+
+* dump window, opened at the edge for a zero and at c1 for a one
+xgzero c0 send_n zero_b VDD VSS drv_nand2 wn=1u wp=1u
+xgstart zero_b d1 dump_start VDD VSS drv_nand2 wn=1u wp=1u
+xgdmp dump_start c3_n dmp_b VDD VSS drv_nand2 wn=1u wp=1u
+
+* idle while HOLD or the clock has stopped
+xguard dmp_b stop VDD VSS drv_guard
+xgidle HOLD stop idle_b VDD VSS drv_nor2 wn=1u wp=4u
+
+* precharge and dump gates
+xwd1 win_b wd1 VDD VSS drv_inv wn=0.3u wp=0.6u
+xwd2 wd1 win_d VDD VSS drv_inv wn=0.3u wp=0.6u
+xgpre win_d idle_b pre_n VDD VSS drv_nand2 wn=1.5u wp=1.5u
+xgdump dmp_b idle_b dump_x VDD VSS drv_nand2 wn=1.5u wp=1.5u
+
+* DIS buffers, about 90 fF on each output
+xbd1 dis_n bd1 VDD VSS drv_inv wn=1.2u wp=2.4u
+xbd2 bd1 bd2 VDD VSS drv_inv wn=2.5u wp=5u
+xbd3 bd2 DIS VDD VSS drv_inv wn=8u wp=16u
+xbe1 dis_n be1 VDD VSS drv_tg wn=1.2u wp=2.4u
+xbe2 be1 be2 VDD VSS drv_inv wn=2.5u wp=5u
+xbe3 be2 DIS_B VDD VSS drv_inv wn=8u wp=16u
+
+* DUMP buffers, about 100 fF on DUMP and 50 fF on DUMP_B
+xbu1 dump_x bu1 VDD VSS drv_tg wn=1u wp=2u
+xbu2 bu1 bu2 VDD VSS drv_inv wn=2.5u wp=5u
+xbu3 bu2 DUMP VDD VSS drv_inv wn=9u wp=18u
+xbv1 dump_x bv1 VDD VSS drv_inv wn=0.5u wp=1u
+xbv2 bv1 bv2 VDD VSS drv_inv wn=1.5u wp=3u
+xbv3 bv2 DUMP_B VDD VSS drv_inv wn=5u wp=10u
+
+* PRE buffers, about 15 fF each
+* Both outputs fall fast and rise slowly, so the steering pair always has
+* one switch on and the mirror output never floats up.
+xbp1 pre_n bp1 VDD VSS drv_tg wn=1u wp=2u
+xbp2 bp1 PRE VDD VSS drv_inv wn=3u wp=1.2u
+xbp3 pre_n bp3 VDD VSS drv_inv wn=1u wp=2u
+xbp4 bp3 PRE_B VDD VSS drv_inv wn=3u wp=1.2u
+
+* wire loads
+xw1 c0 VSS cparasitic c=3f
+xw2 DIS VSS cparasitic c=10f
+xw3 DIS_B VSS cparasitic c=10f
+xw4 DUMP VSS cparasitic c=10f
+xw5 DUMP_B VSS cparasitic c=10f
+xw6 PRE VSS cparasitic c=5f
+xw7 PRE_B VSS cparasitic c=5f
+xw9 c2_b VSS cparasitic c=2f
+xw10 c3_n VSS cparasitic c=2f
+.ends pulse_driver
+
+.subckt drv_inv A Y VDD VSS wn=0.5u wp=1u
+xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_inv
+
+.subckt drv_tg A Y VDD VSS wn=1u wp=2u
+xn Y VDD A VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xp Y VSS A VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_tg
+
+.subckt drv_nand2 A B Y VDD VSS wn=1u wp=1u
+xna Y A m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb m B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_nand2
+
+.subckt drv_nand3 A B C Y VDD VSS wn=1.5u wp=1u
+xna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb m1 B m2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnc m2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpc Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_nand3
+
+.subckt drv_nor2 A B Y VDD VSS wn=0.5u wp=2u
+xna Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa m A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y B m VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_nor2
+
+* stopped-clock guard: a weak long PMOS charges the timer, every window
+* empties it, and STOP rises once the timer passes the inverter trip
+.subckt drv_guard DMP_B STOP VDD VSS
+* timer trips after 43 ns at tt, 25 ns at ff and -40 C, above the 20 ns
+* symbol period at 50 Mpps with margin
+xpc tm VSS VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdi DMP_B dmp VDD VSS drv_inv wn=0.5u wp=1u
+* reset switch, empties the timer to a few percent in the DUMP window
+xnr tm dmp VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xct tm VSS cap_cmim w=10.5u l=10.5u
+xs1 tm s1 VDD VSS drv_inv wn=0.3u wp=0.6u
+xs2 s1 STOP VDD VSS drv_inv wn=0.3u wp=0.6u
+.ends drv_guard

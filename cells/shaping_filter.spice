@@ -1,0 +1,30 @@
+* shaping filter
+* Coils are lumped with a series resistance for Q = 10 at the frequency that
+* each one shapes (6.85 GHz for the ladder, resonance for the trap), since the
+* kit has no inductor model.
+
+.subckt shaping_filter IN ANT VSS
+
+* input shunt coil, also holds IN at VSS between pulses
+L1 IN n1 1.51n
+R1 n1 VSS 6.50
+* first series capacitor
+XC2 IN mid cap_cmim w=18.1u l=18.1u
+* middle shunt coil
+L3 mid n3 3.05n
+R3 n3 VSS 13.13
+* GPS trap, series resonance at 1.48 GHz
+LT mid nt 2.5n
+RT nt ntc 2.32
+XCT ntc VSS cap_cmim w=55.5u l=55.5u
+* second series capacitor
+XC4 mid ANT cap_cmim w=43.8u l=43.8u
+* output shunt coil
+L5 ANT n5 1.71n
+R5 n5 VSS 7.36
+
+* wire loads
+XW1 IN VSS cparasitic c=10f
+XW2 mid VSS cparasitic c=15f
+XW3 ANT VSS cparasitic c=10f
+.ends shaping_filter

@@ -1,0 +1,184 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and
+again later from the plan and the requirements alone. Each case below was
+worked through to a failure of the plan as it then stood. The table gives the
+fix that the design now carries and the test or run that would show the
+failure again. A case marked open is listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A 0.5 V step from C_S into a 50 ohm high-pass ladder gives -50 to
+       -56 dBm/MHz at 50 Mpps, well under the -46 dBm/MHz target.
+     - serious
+     - Return-to-zero drive. DIS joins C_S to the ladder for about 150 ps,
+       then DUMP grounds both. The ladder was optimised with C_S and the
+       switch resistance as its source.
+     - ``pulse`` (pulse gain), rows ``psd_tt_*``
+   * - R2
+     - At 1 Gpps the DUMP turn-off charge leaves a pedestal on C_S that is
+       comparable with V_C (about 22 mV).
+     - serious
+     - Half-size NMOS dummy on C_S driven by DUMP_B, which switches with
+       DUMP.
+     - ``pulse``, rows ``start_after_one`` and ``start_after_zero``
+       (within 1 mV)
+   * - R3
+     - DIS gate charge reaches OUT and the antenna at every edge, several
+       times the wanted pulse at 1 Gpps.
+     - serious
+     - Half-size NMOS dummy on OUT driven by DIS_B.
+     - ``feedthrough`` (margin of at least 15 dB)
+   * - R4
+     - A dump switch fast enough for a 1 % residue in the window makes the
+       driver draw 1.5 to 2.3 mW at 1 Gpps.
+     - serious
+     - One switching phase a symbol. DUMP is 64 um (about 10 ohm), the
+       buffers taper by about 3.5.
+     - row ``power_1000``
+   * - R5
+     - The trap rings longer than T_b, so averaging windowed pulses adds
+       neighbours in phase at the lines.
+     - serious
+     - The one and zero responses are estimated by least squares from the
+       known bits.
+     - ``tests/test_psd.py`` (pulses five periods long)
+   * - R6
+     - A PMOS-input OTA cannot drive a PMOS pass device at ff, 1.32 V and
+       85 C.
+     - serious
+     - The OTA drives a wide, long NMOS follower, whose drain current feeds
+       the PMOS mirror.
+     - ``reference_loop`` (OTA output margin at every corner)
+   * - R7
+     - Filter capacitors 10 % high at the slow corner move the cut-off and
+       the trap down and lose GPS rejection.
+     - serious
+     - Trap tuned to 1.48 GHz, rejection budget at typical capacitors.
+     - ``filter_ac`` at every corner, rows ``gps_psd_*``
+   * - R8
+     - With the clock stopped, PRE charges C_S towards VDD and the first
+       pulse is about 35 dB too strong.
+     - serious
+     - HOLD from the logic while EN or RESET_N is low and until the first
+       edge after EN. A stopped-clock guard in the driver dumps C_S after
+       about 40 ns without an edge.
+     - ``tests/logic`` (HOLD), restart case (open)
+   * - R9
+     - Breaking the loop at the OTA output removes the follower gate load
+       and misreports the phase margin.
+     - serious
+     - Double injection at one operating point, codes 0, 8 and 15.
+     - ``reference_loop``, row ``reference_phase_margin``
+   * - R10
+     - SEND from a falling-edge flop settles around the window opening at
+       1 Gpps.
+     - serious
+     - DATA is registered on the rising edge and passed by a latch
+       transparent while CLK is low.
+     - ``tx`` prints ``send_margin_N_ps``
+   * - R11
+     - A linear binary array cannot give 3.5 dB either way with steps
+       under 0.8 dB.
+     - minor
+     - Fixed series part plus switched segments of 8, 4, 2 and 1 units.
+       The steps are 0.22 to 0.34 dB of current.
+     - ``scripts/trim.py`` table, ``reference_start`` codes 0, 8, 15
+   * - R12
+     - Code 15 at the slow corner raises V_C enough to compress the
+       mirror at 1.08 V.
+     - minor
+     - Mirror devices 3 um long with V_dsat near 0.19 V.
+     - ``tx`` prints ``mirror_margin_N_mv``
+   * - R13
+     - The PSD budget lacked line sampling, the end-code step, the mirror
+       output resistance and the rsil temperature term.
+     - minor
+     - rhigh in series with rsil cancels the first-order temperature
+       coefficient.
+     - rows ``psd_peak_50`` and ``psd_peak_1000``
+   * - R14
+     - The CPU estimate was 2 to 5 times low.
+     - minor
+     - Run times are recorded in the design notes.
+     - CI wall time
+   * - R15
+     - The kit's bondpad model is empty, so the pad adds no capacitance.
+     - minor
+     - Every antenna load is 150 fF, the kit's ESD diodes and 50 ohm.
+     - ``tx``, ``filter_ac``
+   * - R16
+     - A trim write and the reference settling do not fit one start-up.
+     - minor
+     - RESET_N low through the ramp, trim written before EN, clock started
+       after the measured settling.
+     - ``tx`` prints ``ref_settle_ns``
+   * - R17
+     - A reset after alterparam was thought to redraw the mismatch.
+     - checked
+     - Trim and measurement run in one ngspice session.
+     - ``tx200`` prints the trim and measurement currents
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - CLK stops low with a one latched and EN high. C_S charges for the
+       whole pause and the next edge sends up to 1.1 V.
+     - serious
+     - SEND and the data register are cleared while EN is low, and the
+       driver's stopped-clock guard holds the store dumped once no edge has
+       come for about 40 ns (25 to 78 ns over corners).
+     - ``tests/logic`` (SEND cleared, no retained one after EN), restart
+       case (open)
+   * - S2
+     - A PMOS-input OTA cannot drive a PMOS mirror gate at 1.32 V and
+       85 C.
+     - serious
+     - Not applicable to this design. The OTA drives an NMOS follower gate
+       near 0.5 V, inside its output range.
+     - ``reference_loop`` prints ``ota_margin_mv`` (about 120 mV at every
+       corner)
+   * - S3
+     - DIS gate charge is a fixed charge that rivals the signal at 1 Gpps,
+       and a model with V_C^2 |H|^2 alone would miss it.
+     - serious
+     - Half-size dummy on OUT. The model is not built yet, and must add a
+       fixed feedthrough pulse taken with I_P off.
+     - ``feedthrough``; model (open)
+   * - S4
+     - Every reset returns the trim register to 8, so an unaware host
+       transmits at the untrimmed level.
+     - serious
+     - HOLD stays asserted after reset until a trim write. The host must
+       keep the code and write it after every reset.
+     - ``tests/logic`` (HOLD until a trim write)
+   * - S5
+     - A start-up check that times the current to its own final value
+       passes a reference that never starts.
+     - serious
+     - The store is held in HOLD during the check, and the bench fails
+       unless the settled current is within 25 % of 6 VREF/R for the code
+       and the follower source is within 5 mV of VREF.
+     - ``reference_start``

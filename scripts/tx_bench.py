@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""Transmitter bench"""
+
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import psd  # noqa: E402
+import trim  # noqa: E402
+from spice_session import Session, SpiceError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Tester figure of the typical die at code 8, 50 Mpps, 27 C and 1.2 V
+V_TARGET = 0.255
+# Antenna energy of one pulse of that die in one 50 Mpps symbol (J)
+ENERGY_50 = 5.0e-14
+# Reset window lost from every precharge at tt (s)
+RESET_WINDOW = 0.35e-9
+
+CLOCK_START = 450e-9
+EN_RISE = 170e-9
+FIRST_MEASURED = 3
+LATENCY = 2
+RING = 12e-9
+SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
+NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)",
+         "@n.xdut.xcore.xstore.xmaway.nsg13_lv_pmos[ids]", "@n.xdut.xcore.xstore.xmpre.nsg13_lv_pmos[ids]",
+         "@n.xdut.xcore.xreference.xmout0.nsg13_lv_pmos[vdss]"]
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits."""
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+BITS = prbs7(128)
+
+
+def deck(path, header, netlist):
+    """Write the bench deck. Period, code, supply and the all-ones switch are parameters."""
+    points, previous = ["0 0"], "0"
+    for index, bit in enumerate(BITS):
+        launch = f"tstart+({index}+0.25)*tb"
+        level = "vsup" if bit else "vsup*ones"
+        points += [f"{{{launch}}} {{{previous}}}", f"{{{launch}+50p}} {{{level}}}"]
+        previous = level
+    data = " ".join(points)
+    lines = [
+        "* argpulsetrim transmitter bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/cells/argpulsetrim.spice",
+        ".options method=gear reltol=1e-4",
+        f".param tb=20n ones=1 vsup=1.2 tstart={CLOCK_START} code3=1 code2=0 code1=0 code0=0",
+        "",
+        "* supply ramp and reference",
+        "vsup supply 0 pwl(0 0 100n {vsup})",
+        "rsup supply vdd 0.2",
+        "vvref vref_source 0 0.2",
+        "rvref vref_source vref 10k",
+        "",
+        "* reset, trim write, enable",
+        "vreset reset_s 0 pwl(0 0 110n 0 110.05n {vsup})",
+        "rreset reset_s reset_n 50",
+        "vwe we_s 0 pwl(0 0 130n 0 130.05n {vsup} 140n {vsup} 140.05n 0)",
+        "rwe we_s trim_we 50",
+    ]
+    for bit in range(4):
+        lines += [f"vtd{bit} td{bit}_s 0 pwl(0 0 115n 0 115.05n {{vsup*code{bit}}})", f"rtd{bit} td{bit}_s trim_d{bit} 50"]
+    lines += [
+        f"ven en_s 0 pwl(0 0 {EN_RISE * 1e9:g}n 0 {EN_RISE * 1e9 + 0.05:g}n {{vsup}})",
+        "ren en_s en 50",
+        "",
+        "* symbol clock and OOK data from 50 ohm with 50 ps edges",
+        "vclk clk_s 0 pulse(0 {vsup} {tstart} 50p 50p {tb/2-50p} {tb})",
+        "rclk clk_s clk 50",
+        f"vdata data_s 0 pwl({data})",
+        "rdata data_s data 50",
+        "",
+        "* antenna load: pad, ESD diodes, 50 ohm",
+        "xdut vdd 0 vref clk data en reset_n trim_we trim_d3 trim_d2 trim_d1 trim_d0 ant argpulsetrim",
+        "cpad ant 0 150f",
+        "xesdp vdd ant 0 diodevdd_2kv",
+        "xesdn vdd ant 0 diodevss_2kv",
+        "rant ant 0 50",
+        ".end",
+    ]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def crossings(t, v, level, rising=True):
+    above = v >= level
+    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    fraction = (level - v[found]) / (v[found + 1] - v[found])
+    return t[found] + fraction * (t[found + 1] - t[found])
+
+
+class Bench:
+    def __init__(self, folder, vdd, temp):
+        self.folder, self.vdd, self.temp = folder, vdd, temp
+        path = os.path.join(folder, "tx.sp")
+        deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        self.spice = Session(os.path.join(folder, "ngspice.log"))
+        self.spice.load(path)
+
+    def run(self, period, count, ones, code, vdd, temp):
+        """One power-up and count clocked symbols; returns the saved vectors."""
+        code_bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
+        for name, value in {"tb": period, "ones": ones, "vsup": vdd, **code_bits}.items():
+            self.spice.command(f"alterparam {name}={value:.12g}")
+        self.spice.command(f"option temp={temp:g}")
+        self.spice.command("reset")
+        self.spice.command("save " + " ".join(NODES))
+        stop = CLOCK_START + (count + LATENCY + FIRST_MEASURED) * period + RING
+        started = time.process_time()
+        self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
+        used = time.process_time() - started
+        vectors = {name: self.spice.vector(name) for name in ["time"] + NODES}
+        np.savez(os.path.join(self.folder, f"run_{1e-6 / period:.0f}_{ones}.npz"), **vectors)
+        print(f"tx: {1e-6 / period:.0f} Mpps, code {code}, {count} symbols, {vdd:g} V, {temp:g} C: "
+              f"{len(vectors['time'])} points in {used:.0f} s", flush=True)
+        return vectors
+
+
+def edges(vectors, vdd):
+    return crossings(vectors["time"], vectors["v(clk)"], vdd / 2)
+
+
+def tester_figure(bench, vdd_trim=1.2, temp_trim=27.0):
+    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse."""
+    vectors = bench.run(20e-9, 8, 1, 8, vdd_trim, temp_trim)
+    clock = edges(vectors, vdd_trim)
+    return trim.peak_to_peak(vectors["time"], vectors["v(ant)"], clock[LATENCY + 3])
+
+
+def measure(vectors, period, count, vdd):
+    """PSD, GPS band, power, symbol errors and diagnostics of one clocked run."""
+    t, ant = vectors["time"], vectors["v(ant)"]
+    clock = edges(vectors, vdd)
+    first = LATENCY + FIRST_MEASURED
+    span = np.ceil(RING / period) * period
+    total = count + int(round(span / period))
+    if len(clock) < first + total:
+        raise SpiceError(f"only {len(clock)} clock edges in the record")
+    bits = [BITS[index - LATENCY] for index in range(first, first + total)]
+    t0 = clock[first]
+    g1, g0, dt = psd.responses(t, ant, t0, period, bits, span)
+    freqs, density = psd.ook_psd(g1, g0, dt, period)
+    peak, peak_hz = psd.band_peak(freqs, density, 3.1e9, 10.6e9)
+    gps, _ = psd.band_peak(freqs, density, 0.96e9, 1.61e9)
+    expected = ENERGY_50 * ((period - RESET_WINDOW) / (20e-9 - RESET_WINDOW)) ** 2
+    errors, _ = psd.symbol_errors(t, ant, t0, period, bits, expected, span)
+    window = (t >= t0) & (t < t0 + count * period)
+    current = -np.trapezoid(vectors["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0])
+    send = crossings(t, vectors["v(xdut.send)"], vdd / 2, True).tolist() + crossings(t, vectors["v(xdut.send)"], vdd / 2, False).tolist()
+    margins = [edge - max([change for change in send if change < edge], default=-1) for edge in clock[first:first + count]]
+    ip = vectors["v(xdut.xcore.ip)"]
+    mirror = (vdd - ip[window]) - np.abs(vectors["@n.xdut.xcore.xreference.xmout0.nsg13_lv_pmos[vdss]"][window])
+    return {"psd_peak": peak, "psd_peak_ghz": peak_hz / 1e9, "gps_psd": gps, "power": current * vdd * 1e3,
+            "errors": errors, "send_margin_ps": min(margins) * 1e12, "mirror_margin_mv": mirror.min() * 1e3}
+
+
+def reference_settle(vectors):
+    """Settling of I_P, read in the away path while HOLD keeps the store dumped."""
+    t = vectors["time"]
+    current = np.abs(vectors["@n.xdut.xcore.xstore.xmaway.nsg13_lv_pmos[ids]"]) + \
+        np.abs(vectors["@n.xdut.xcore.xstore.xmpre.nsg13_lv_pmos[ids]"])
+    window = (t >= EN_RISE) & (t < CLOCK_START - 1e-9)
+    final = current[window][-1]
+    outside = window & (np.abs(current - final) > 0.01 * final)
+    settle = (t[outside].max() - EN_RISE) if outside.any() else 0.0
+    overshoot = max(0.0, current[window].max() / final - 1)
+    return settle * 1e9, overshoot * 100, final * 1e6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Transmitter bench")
+    parser.add_argument("--rates", default="", help="PRRs in Mpps (default: all at tt, 50 and 1000 elsewhere)")
+    args = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    rates = [int(rate) for rate in args.rates.split(",") if rate] or ([50, 200, 500, 1000] if corner == "tt" else [50, 1000])
+
+    try:
+        bench = Bench(folder, vdd, temp)
+
+        # Trim at 27 C and 1.2 V, then hold the code
+        vpp8 = tester_figure(bench)
+        code = trim.code_for(vpp8, V_TARGET)
+        print(f"tx: tester figure {vpp8 * 1e3:.1f} mVpp at code 8 gives code {code}", flush=True)
+        print(f"vpp8_v = {vpp8:.5g}")
+        print(f"trim_code = {code}")
+
+        errors = 0
+        for rate in rates:
+            period = 1e-6 / rate
+            count = SYMBOLS[rate]
+            vectors = bench.run(period, count + int(np.ceil(RING / period)), 0, code, vdd, temp)
+            if rate == rates[0]:
+                settle, overshoot, final = reference_settle(vectors)
+                print(f"ref_settle_ns = {settle:.4g}")
+                print(f"ref_overshoot_pct = {overshoot:.4g}")
+                print(f"ip_ua = {final:.4g}")
+            figures = measure(vectors, period, count, vdd)
+            errors += figures["errors"]
+            print(f"psd_peak_{rate}_dbm = {figures['psd_peak']:.4f}")
+            print(f"psd_peak_{rate}_ghz = {figures['psd_peak_ghz']:.4f}")
+            print(f"gps_psd_{rate}_dbm = {figures['gps_psd']:.4f}")
+            print(f"power_{rate}_mw = {figures['power']:.4f}")
+            print(f"symbol_errors_{rate} = {figures['errors']}")
+            print(f"send_margin_{rate}_ps = {figures['send_margin_ps']:.4g}")
+            print(f"mirror_margin_{rate}_mv = {figures['mirror_margin_mv']:.4g}")
+        print(f"symbol_errors = {errors}")
+    except (SpiceError, ValueError) as error:
+        print(f"tx: failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

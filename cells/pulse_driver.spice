@@ -14,17 +14,11 @@ xin2 ck_b c0 VDD VSS drv_inv wn=2u wp=4u
 
 * delay line taps
 * c2_b ends DIS, c3_n ends DUMP
-xd1 c0 d1 VDD VSS drv_inv wn=1u wp=2u
-xd2 d1 d2 VDD VSS drv_inv wn=1u wp=2u
-xd3 d2 d3 VDD VSS drv_inv wn=1u wp=2u
-xd4 d3 d4 VDD VSS drv_inv wn=1u wp=2u
-xd5 d4 d5 VDD VSS drv_inv wn=1u wp=2u
-xd6 d5 d6 VDD VSS drv_inv wn=1u wp=2u
-xd7 d6 c2_b VDD VSS drv_inv wn=1u wp=2u
-xd8 c2_b d8 VDD VSS drv_inv wn=0.5u wp=1u
-xd9 d8 d9 VDD VSS drv_inv wn=0.5u wp=1u
-xd10 d9 d10 VDD VSS drv_inv wn=0.5u wp=1u
-xd11 d10 c3_n VDD VSS drv_inv wn=0.5u wp=1u
+xd1 c0 d1 VDD VSS drv_inv wn=0.5u wp=1u
+xd2 d1 d2 VDD VSS drv_inv wn=0.5u wp=1u
+xd3 d2 c2_b VDD VSS drv_inv wn=0.5u wp=1u
+xd4 c2_b d4 VDD VSS drv_slow
+xd5 d4 c3_n VDD VSS drv_slow
 
 * window gates
 xgwin c0 c2_b win_b VDD VSS drv_nand2 wn=1u wp=1u
@@ -34,7 +28,7 @@ xgdis c0 c2_b send_ok dis_n VDD VSS drv_nand3 wn=3u wp=2u
 
 * dump window, opened at the edge for a zero and at c1 for a one
 xgzero c0 send_n zero_b VDD VSS drv_nand2 wn=1u wp=1u
-xgstart zero_b d1 dump_start VDD VSS drv_nand2 wn=1u wp=1u
+xgstart zero_b ck_b dump_start VDD VSS drv_nand2 wn=1u wp=1u
 xgdmp dump_start c3_n dmp_b VDD VSS drv_nand2 wn=1u wp=1u
 
 * idle while HOLD or the clock has stopped
@@ -53,7 +47,7 @@ xbd2 bd1 bd2 VDD VSS drv_inv wn=2.5u wp=5u
 xbd3 bd2 DIS VDD VSS drv_inv wn=8u wp=16u
 xbe1 dis_n be1 VDD VSS drv_tg wn=1.2u wp=2.4u
 xbe2 be1 be2 VDD VSS drv_inv wn=2.5u wp=5u
-xbe3 be2 DIS_B VDD VSS drv_inv wn=8u wp=16u
+xbe3 be2 DIS_B VDD VSS drv_inv wn=10u wp=11u
 
 * DUMP buffers, about 100 fF on DUMP and 50 fF on DUMP_B
 xbu1 dump_x bu1 VDD VSS drv_tg wn=1u wp=2u
@@ -87,6 +81,12 @@ xw10 c3_n VSS cparasitic c=2f
 xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends drv_inv
+
+.subckt drv_slow A Y VDD VSS
+* 0.3 um channels give about 40 ps a stage for the DUMP width
+xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp Y A VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends drv_slow
 
 .subckt drv_tg A Y VDD VSS wn=1u wp=2u
 xn Y VDD A VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}

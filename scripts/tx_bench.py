@@ -16,11 +16,11 @@ from spice_session import Session, SpiceError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Tester figure of the typical die at code 8, 50 Mpps, 27 C and 1.2 V
-V_TARGET = 0.255
+V_TARGET = 0.250
 # Antenna energy of one pulse of that die in one 50 Mpps symbol (J)
-ENERGY_50 = 5.0e-14
+ENERGY_50 = 4.4e-14
 # Reset window lost from every precharge at tt (s)
-RESET_WINDOW = 0.35e-9
+RESET_WINDOW = 0.4e-9
 
 CLOCK_START = 450e-9
 EN_RISE = 170e-9

@@ -24,8 +24,8 @@ XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=4
 * dump switch, about 10 ohm, 40 ps with C_S against a 260 ps DUMP window
 XMDUMP cs DUMP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 * dump dummy takes back the charge that DUMP leaves on C_S, sized by
-* simulation (28u and 30u leave -0.7 and +0.5 mV at tt)
-XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=29u l=0.13u ng=4 as=7.685p ad=5.51p ps=45.62u pd=30.52u
+* simulation to centre the pedestal between the slow and fast corners
+XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=28.1u l=0.13u ng=4 as=7.447p ad=5.339p ps=44.27u pd=29.62u
 
 * wire loads
 XW1 cs VSS cparasitic c=20f

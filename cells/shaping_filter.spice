@@ -13,10 +13,11 @@ XC2 IN mid cap_cmim w=18.1u l=18.1u
 * middle shunt coil
 L3 mid n3 3.05n
 R3 n3 VSS 13.13
-* GPS trap, series resonance at 1.48 GHz
+* GPS trap, series resonance at 1.56 GHz, so that it stays near the band
+* when the capacitors are 10% high
 LT mid nt 2.5n
-RT nt ntc 2.32
-XCT ntc VSS cap_cmim w=55.5u l=55.5u
+RT nt ntc 2.45
+XCT ntc VSS cap_cmim w=52.7u l=52.7u
 * second series capacitor
 XC4 mid ANT cap_cmim w=43.8u l=43.8u
 * output shunt coil

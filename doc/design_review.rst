@@ -23,9 +23,9 @@ Plan review
      - A 0.5 V step from C_S into a 50 ohm high-pass ladder gives -50 to
        -56 dBm/MHz at 50 Mpps, well under the -46 dBm/MHz target.
      - serious
-     - Return-to-zero drive. DIS joins C_S to the ladder for about 150 ps,
-       then DUMP grounds both. The ladder was optimised with C_S and the
-       switch resistance as its source.
+     - Return-to-zero drive. DIS joins C_S to the ladder for about 180 ps
+       and DUMP then grounds C_S. The ladder was optimised with C_S and
+       the switch resistance as its source.
      - ``pulse`` (pulse gain), rows ``psd_tt_*``
    * - R2
      - At 1 Gpps the DUMP turn-off charge leaves a pedestal on C_S that is
@@ -46,7 +46,7 @@ Plan review
        driver draw 1.5 to 2.3 mW at 1 Gpps.
      - serious
      - One switching phase a symbol. DUMP is 64 um (about 10 ohm), the
-       buffers taper by about 3.5.
+       buffers taper by about 3.5. The macro draws 1.35 mW at 1 Gpps (tt).
      - row ``power_1000``
    * - R5
      - The trap rings longer than T_b, so averaging windowed pulses adds
@@ -66,7 +66,8 @@ Plan review
      - Filter capacitors 10 % high at the slow corner move the cut-off and
        the trap down and lose GPS rejection.
      - serious
-     - Trap tuned to 1.48 GHz, rejection budget at typical capacitors.
+     - Trap tuned to 1.56 GHz, so that it stays near the band at cap wcs.
+       Rejection at 1.61 GHz is 39 dB at tt and 34 dB at slow.
      - ``filter_ac`` at every corner, rows ``gps_psd_*``
    * - R8
      - With the clock stopped, PRE charges C_S towards VDD and the first
@@ -75,7 +76,7 @@ Plan review
      - HOLD from the logic while EN or RESET_N is low and until the first
        edge after EN. A stopped-clock guard in the driver dumps C_S after
        about 40 ns without an edge.
-     - ``tests/logic`` (HOLD), restart case (open)
+     - ``tests/logic`` (HOLD), ``restart`` (first pulse after a stop)
    * - R9
      - Breaking the loop at the OTA output removes the follower gate load
        and misreports the phase margin.
@@ -150,8 +151,9 @@ Second review
      - SEND and the data register are cleared while EN is low, and the
        driver's stopped-clock guard holds the store dumped once no edge has
        come for about 40 ns (25 to 78 ns over corners).
-     - ``tests/logic`` (SEND cleared, no retained one after EN), restart
-       case (open)
+     - ``tests/logic`` (SEND cleared, no retained one after EN),
+       ``restart`` (100 ns stop with a one latched, row
+       ``restart_first_pulse``)
    * - S2
      - A PMOS-input OTA cannot drive a PMOS mirror gate at 1.32 V and
        85 C.

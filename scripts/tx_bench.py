@@ -138,10 +138,11 @@ def edges(vectors, vdd):
 
 
 def tester_figure(bench, vdd_trim=1.2, temp_trim=27.0):
-    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse."""
+    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse, and I_P."""
     vectors = bench.run(20e-9, 8, 1, 8, vdd_trim, temp_trim)
     clock = edges(vectors, vdd_trim)
-    return trim.peak_to_peak(vectors["time"], vectors["v(ant)"], clock[LATENCY + 3])
+    current = reference_settle(vectors)[2]
+    return trim.peak_to_peak(vectors["time"], vectors["v(ant)"], clock[LATENCY + 3]), current
 
 
 def measure(vectors, period, count, vdd):
@@ -199,11 +200,12 @@ def main(argv=None):
         bench = Bench(folder, vdd, temp)
 
         # Trim at 27 C and 1.2 V, then hold the code
-        vpp8 = tester_figure(bench)
+        vpp8, trim_current = tester_figure(bench)
         code = trim.code_for(vpp8, V_TARGET)
         print(f"tx: tester figure {vpp8 * 1e3:.1f} mVpp at code 8 gives code {code}", flush=True)
         print(f"vpp8_v = {vpp8:.5g}")
         print(f"trim_code = {code}")
+        print(f"ip_trim_ua = {trim_current:.4g}")
 
         errors = 0
         for rate in rates:
@@ -215,6 +217,9 @@ def main(argv=None):
                 print(f"ref_settle_ns = {settle:.4g}")
                 print(f"ref_overshoot_pct = {overshoot:.4g}")
                 print(f"ip_ua = {final:.4g}")
+                # Same draw in both runs: the current follows the designed code ratio at 27 C and 1.2 V
+                drift = (final / trim_current / trim.CODE_RATIO[code] - 1) * 100
+                print(f"ip_ratio_error_pct = {drift:.3g}")
             figures = measure(vectors, period, count, vdd)
             errors += figures["errors"]
             print(f"psd_peak_{rate}_dbm = {figures['psd_peak']:.4f}")

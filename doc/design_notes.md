@@ -30,15 +30,31 @@ Both steering switches were partly off at the same moment at the end of the wind
 
 ## Zero symbols left charge on C_S
 
-For a zero, DUMP was at full drive for only about 100 ps, 2.5 time constants of 10 ohm with 4 pF, and C_S kept 2.5 mV. The dump window now opens at the clock edge for a zero and about 115 ps later for a one.
+For a zero, DUMP was at full drive for only about 100 ps, 2.5 time constants of 10 ohm with 4 pF, and C_S kept 2.5 mV. The dump window now opens at the clock edge for a zero.
+
+## Pulse energy depends on the DIS and DUMP timing
+
+With the store and the input coil of the ladder, C_S and the coil form a tank of about 2 GHz, so the energy that reaches the antenna depends on when DIS opens and DUMP closes, not only on V_C. Hand runs at 50 Mpps, code 8, gave a PSD peak between -53.2 dBm/MHz (DIS 268 ps wide, DUMP 180 ps after DIS with 88 ps of overlap) and -48.8 dBm/MHz (DIS 180 ps wide, DUMP 104 ps after DIS). A run in which DUMP never fired for a one reached -47.9 dBm/MHz only because the charge left on C_S added to the next precharge. The driver keeps the -48.8 dBm/MHz timing, with DUMP ending about 410 ps after DIS rises at tt.
 
 ## Dump dummy sized by simulation
 
-With the half-size dummy (32 um) on C_S the pedestal was +1.2 mV, and with 24 um it was -1.0 mV. The dummy is 28 um, which gave +0.03 mV after a one and -0.40 mV after a zero at tt (pulse bench).
+With the half-size dummy (32 um) on C_S the pedestal was +1.2 mV, and with 24 um it was -1.0 mV. With the final driver timing the dummy is 28.1 um. The pulse bench then gave -0.45 mV at tt, -0.65 mV at slow and +0.79 mV at fast (worst of after a one and after a zero).
 
 ## Switch charge at 1 Gpps (open)
 
 At 1 Gpps V_C is only about 17 mV, while each DIS edge couples about 20 fC of gate charge into OUT and C_S. Without a dummy on the C_S side the feedthrough PSD came within 4.6 dB of the signal. With half-size dummies on both sides and the DIS_B edges aligned to 1.5 ps (rising) and 10.5 ps (falling), the margin is 4.7 dB against the 15 dB of the design review. Cross-coupled inverters between DIS and DIS_B aligned the edges further but added 0.2 mA at 1 Gpps, so they were not kept. The remaining cure is the one the plan holds in reserve: two stores charged in turns, each for a whole symbol period, which removes the reset-window loss and lets the switches be smaller and slower.
+
+## GPS rejection at the slow corner
+
+With the trap at 1.48 GHz, 10 % larger MIM capacitors moved it to 1.41 GHz, and the rejection at 1.61 GHz fell to 30.7 dB at the slow corner (filter_ac). The trap now resonates at 1.56 GHz, which gave 39.1, 33.9 and 42.4 dB at tt, slow and fast.
+
+## Slow corner at 50 Mpps (open)
+
+The ss die gives only 171 mVpp at code 8 in the trim run (235 mVpp at tt), so trim stops at code 15. At -40 C and 1.08 V the pulse then loses about 6 dB more, and the PSD peak at 50 Mpps is -56.5 dBm/MHz against the -54 dBm/MHz floor, with 4 symbols below the decision threshold. At 1 Gpps the same die reaches -52.5 dBm/MHz. The pulse energy at low supply and temperature, and the trim range, are the next things to mend.
+
+## Run time
+
+One tx run at 1 Gpps (77 clocked symbols after a 450 ns start-up) took 213 s of CPU time at tt (20,117 time points), and 226 s at slow. A whole tx bench at tt (trim run and four rates) takes about 12 minutes, and at slow or fast about 8 minutes. The whole `signoff run` took about 14 minutes on 8 cores (full run of this configuration).
 
 ## Tool traps
 

@@ -54,7 +54,7 @@ The ss die gives only 171 mVpp at code 8 in the trim run (235 mVpp at tt), so tr
 
 ## Run time
 
-One tx run at 1 Gpps (77 clocked symbols after a 450 ns start-up) took 213 s of CPU time at tt (20,117 time points), and 226 s at slow. A whole tx bench at tt (trim run and four rates) takes about 12 minutes, and at slow or fast about 8 minutes. The whole `signoff run` took about 14 minutes on 8 cores (full run of this configuration).
+One tx run at 1 Gpps (77 clocked symbols after a 450 ns start-up) took 213 s of CPU time at tt (20,117 time points), and 226 s at slow. A whole tx bench at tt (trim run and four rates) takes about 12 minutes, and at slow or fast about 8 minutes. The whole `.ci/run` on a clean clone took 12 minutes of wall time on 8 cores (73 CPU-minutes).
 
 ## Tool traps
 

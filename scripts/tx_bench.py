@@ -107,8 +107,8 @@ def crossings(t, v, level, rising=True):
 
 
 class Bench:
-    def __init__(self, folder, vdd, temp):
-        self.folder, self.vdd, self.temp = folder, vdd, temp
+    def __init__(self, folder):
+        self.folder = folder
         path = os.path.join(folder, "tx.sp")
         deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         self.spice = Session(os.path.join(folder, "ngspice.log"))
@@ -119,12 +119,16 @@ class Bench:
         code_bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
         for name, value in {"tb": period, "ones": ones, "vsup": vdd, **code_bits}.items():
             self.spice.command(f"alterparam {name}={value:.12g}")
-        self.spice.command(f"option temp={temp:g}")
+        # Set the temperature after reset, which would restore the deck's .temp
         self.spice.command("reset")
+        self.spice.command(f"option temp={temp:g}")
         self.spice.command("save " + " ".join(NODES))
         stop = CLOCK_START + (count + LATENCY + FIRST_MEASURED) * period + RING
         started = time.process_time()
-        self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
+        said = self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
+        ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
+        if not ran or abs(ran[-1] - temp) > 0.01:
+            raise SpiceError(f"the run was at {ran} C, not {temp:g} C")
         used = time.process_time() - started
         vectors = {name: self.spice.vector(name) for name in ["time"] + NODES}
         np.savez(os.path.join(self.folder, f"run_{1e-6 / period:.0f}_{ones}.npz"), **vectors)
@@ -197,7 +201,7 @@ def main(argv=None):
     rates = [int(rate) for rate in args.rates.split(",") if rate] or ([50, 200, 500, 1000] if corner == "tt" else [50, 1000])
 
     try:
-        bench = Bench(folder, vdd, temp)
+        bench = Bench(folder)
 
         # Trim at 27 C and 1.2 V, then hold the code
         vpp8, trim_current = tester_figure(bench)

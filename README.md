@@ -15,7 +15,7 @@ CLK, DATA, EN, RESET_N ─┘
 
 ## Results
 
-The figures below are from the tx bench of a whole `signoff run signoff/argpulsetrim.toml` on a clean clone (schematic transistors with estimated wire loads, typical corner, 27 C, 1.2 V), taken after trim. The trim run found code 10. Each PSD peak is computed from the antenna voltage as described in the datasheet.
+The figures below are from the tx bench of a whole `signoff run signoff/argpulsetrim.toml` on a clean clone (the slow and fast figures from `signoff sim ... tx --corner slow` and `--corner fast` after the trim-temperature fix) (schematic transistors with estimated wire loads, typical corner, 27 C, 1.2 V), taken after trim. The trim run found code 10. Each PSD peak is computed from the antenna voltage as described in the datasheet.
 
 | Figure | 50 Mpps | 200 Mpps | 500 Mpps | 1000 Mpps | Limit |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The figures below are from the tx bench of a whole `signoff run signoff/argpulse
 | Supply power (mW) | 0.229 | 0.399 | 0.2290 | 1.35 | at most 2 at 1000 Mpps |
 | Symbol errors | 0 | 0 | 00 | 0 | 0 |
 
-The same run holds the PSD peak at 1000 Mpps between -52.6 and -44.5 dBm/MHz over the slow and fast corners, and the sigma of the 200 Mpps peak over 10 trimmed mismatch samples at 0.23 dB. At the slow corner the 50 Mpps peak is -56.5 dBm/MHz, under the -54 dBm/MHz floor, because the trim code saturates. The slow corner at 50 Mpps, the switch feedthrough at 1 Gpps, the model, the logic flow and the drawn core are still open. `signoff/pending` lists every row, cell and fault that is not met or not built, with its reason, and CI prints it.
+The same run holds the PSD peak at 1000 Mpps between -52.6 and -45.0 dBm/MHz over the slow and fast corners, and the sigma of the 200 Mpps peak over 10 trimmed mismatch samples at 0.23 dB. At the slow corner the 50 Mpps peak is -56.5 dBm/MHz, under the -54 dBm/MHz floor, because the trim code saturates. The slow corner at 50 Mpps, the switch feedthrough at 1 Gpps, the model, the logic flow and the drawn core are still open. `signoff/pending` lists every row, cell and fault that is not met or not built, with its reason, and CI prints it.
 
 ## Set-up and use
 

@@ -45,12 +45,12 @@ Every figure is taken after trim. The source column says whether it comes from t
 | Figure | Condition | Value | Source, run |
 |---|---|---|---|
 | PSD peak, 3.1 to 10.6 GHz | tt, 50 / 200 / 500 / 1000 Mpps | -48.4 / -47.2 / -46.9 / -47.5 dBm/MHz | schematic, tx bench of `signoff run` |
-| PSD peak, 3.1 to 10.6 GHz | slow / fast, 1000 Mpps | -52.6 / -44.5 dBm/MHz | schematic, same run |
-| PSD peak, 3.1 to 10.6 GHz | slow / fast, 50 Mpps | -56.5 / -46.3 dBm/MHz (slow misses -54) | schematic, same run |
+| PSD peak, 3.1 to 10.6 GHz | slow / fast, 1000 Mpps | -52.6 / -45.0 dBm/MHz | schematic, `signoff sim ... tx --corner slow` and `--corner fast` |
+| PSD peak, 3.1 to 10.6 GHz | slow / fast, 50 Mpps | -56.5 / -46.7 dBm/MHz (slow misses -54) | schematic, the same two runs |
 | Highest PSD, 0.96 to 1.61 GHz | tt, 50 / 1000 Mpps | -88.3 / -87.6 dBm/MHz | schematic, same run |
 | PSD peak sigma over mismatch | tt, 200 Mpps, 10 trimmed samples | 0.23 dB | schematic, tx200 bench of the same run |
 | Supply power | tt, 50 / 1000 Mpps | 0.229 / 1.35 mW | schematic, same run |
-| Trim code | tt / slow / fast | 10 / 15 / 4 | schematic, same run |
+| Trim code | tt / slow / fast | 10 / 15 / 2 | schematic, tt from `signoff run`, slow and fast from the two runs above |
 | Reference phase margin | tt / slow / fast, worst of codes 0, 8, 15 | 82.9 / 82.6 / 83.2 deg | schematic, reference_loop bench of the same run |
 | Reference settling to 1 % | tt / slow / fast, ramp, EN and code steps | 243 / 258 / 222 ns | schematic, reference_start bench of the same run |
 | First pulse after a 100 ns clock stop | tt / slow / fast, 1 Gpps, EN high | +0.09 / +0.02 / +0.02 dB | schematic, `signoff sim ... restart` |

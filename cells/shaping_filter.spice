@@ -6,11 +6,12 @@
 .subckt shaping_filter IN ANT VSS
 
 * input shunt coil, also holds IN at VSS between pulses
+* values from a transient optimisation with the store and switches as source
 L1 IN n1 1.51n
 R1 n1 VSS 6.50
-* first series capacitor
+* first series capacitor, 0.49 pF, small against C_S so little charge is shared
 XC2 IN mid cap_cmim w=18.1u l=18.1u
-* middle shunt coil
+* middle shunt coil, sets the lower band edge with the capacitors
 L3 mid n3 3.05n
 R3 n3 VSS 13.13
 * GPS trap, series resonance at 1.56 GHz, so that it stays near the band
@@ -18,9 +19,9 @@ R3 n3 VSS 13.13
 LT mid nt 2.5n
 RT nt ntc 2.45
 XCT ntc VSS cap_cmim w=52.7u l=52.7u
-* second series capacitor
+* second series capacitor, 2.88 pF
 XC4 mid ANT cap_cmim w=43.8u l=43.8u
-* output shunt coil
+* output shunt coil, tunes out the pad and ESD capacitance near 9.6 GHz
 L5 ANT n5 1.71n
 R5 n5 VSS 7.36
 

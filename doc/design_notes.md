@@ -52,6 +52,10 @@ With the trap at 1.48 GHz, 10 % larger MIM capacitors moved it to 1.41 GHz, and 
 
 The ss die gives only 156 mVpp at code 8 in the trim run at 27 C and 1.2 V (235 mVpp at tt, 298 mVpp for the ff die), so trim stops at code 15. At -40 C and 1.08 V the pulse then loses about 6 dB more, and the PSD peak at 50 Mpps is -56.5 dBm/MHz against the -54 dBm/MHz floor, with 4 symbols below the decision threshold. At 1 Gpps the same die reaches -52.5 dBm/MHz. The pulse energy at low supply and temperature, and the trim range, are the next things to mend.
 
+## Mismatch draw across trim and measurement
+
+The trim run and the measurement run of one mismatch sample share one ngspice session (alterparam and reset). In the ten tx200 samples of the clean-clone CI run, I_P at the trimmed code matched the trim run's code-8 current times the designed ratio within 0.43 %, while I_P itself spread from 110 to 131 uA, so the draw is kept.
+
 ## Run time
 
 One tx run at 1 Gpps (77 clocked symbols after a 450 ns start-up) took 213 s of CPU time at tt (20,117 time points), and 226 s at slow. A whole tx bench at tt (trim run and four rates) takes about 12 minutes, and at slow or fast about 8 minutes. The whole `.ci/run` on a clean clone took 12 minutes of wall time on 8 cores (73 CPU-minutes).

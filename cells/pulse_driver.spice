@@ -1,7 +1,8 @@
 * pulse driver
-* Each rising CLK edge opens one window. PRE falls, DIS rises for a one, DUMP
-* rises about 150 ps later while DIS is still high (at the edge for a zero), DIS falls, PRE rises and
-* DUMP falls last. HOLD, or a clock stopped for about 40 ns, keeps PRE low and
+* Each rising CLK edge opens one window. DIS rises for a one and PRE falls,
+* DUMP rises about 100 ps after DIS while DIS is still high (at the edge for a
+* zero), DIS falls about 180 ps after it rose, PRE rises, and DUMP falls last,
+* about 400 ps after DIS rose (tt). HOLD, or a clock stopped for about 40 ns, keeps PRE low and
 * DUMP high. Each complement leaves through as many stages as its partner (a
 * transmission gate stands in for the extra inverter), so the edges meet at
 * the store's compensation dummies.
@@ -26,7 +27,7 @@ xgsend SEND idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
 xisend send_n send_ok VDD VSS drv_inv wn=1u wp=2u
 xgdis c0 c2_b send_ok dis_n VDD VSS drv_nand3 wn=3u wp=2u
 
-* dump window, opened at the edge for a zero and at c1 for a one
+* dump window, opened at the edge for a zero and one stage later for a one
 xgzero c0 send_n zero_b VDD VSS drv_nand2 wn=1u wp=1u
 xgstart zero_b ck_b dump_start VDD VSS drv_nand2 wn=1u wp=1u
 xgdmp dump_start c3_n dmp_b VDD VSS drv_nand2 wn=1u wp=1u
@@ -83,7 +84,7 @@ xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp
 .ends drv_inv
 
 .subckt drv_slow A Y VDD VSS
-* 0.3 um channels give about 40 ps a stage for the DUMP width
+* 0.3 um channels slow the two taps that set where DUMP ends
 xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp Y A VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends drv_slow

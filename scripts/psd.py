@@ -91,9 +91,18 @@ def grid_step(period, max_step=MAX_STEP):
     return period / count, count
 
 
-def responses(t, v, t0, period, bits, span, max_step=MAX_STEP):
-    """Return (g1, g0, dt): least-squares responses to a one and a zero, span long."""
+def responses(t, v, t0, period, bits, span, stores=1, skip=0, max_step=MAX_STEP):
+    """Return (g1, g0, dt): least-squares responses to a one and a zero, span long.
+
+    Symbol k starts at t0 + k * period and fires store k % stores. The first
+    skip symbols are known history: their tails enter the fit, but their own
+    windows are not fitted. With stores > 1, g1 and g0 have one row a store.
+    """
     bits = parse_bits(bits)
+    if not (isinstance(stores, int) and stores >= 1):
+        raise ValueError(f"stores must be a positive integer, got {stores}")
+    if not (isinstance(skip, int) and 0 <= skip < len(bits)):
+        raise ValueError(f"skip must lie in [0, {len(bits)}), got {skip}")
     dt, per_symbol = grid_step(period, max_step)
     if not (span > 0 and math.isfinite(span) and math.isfinite(t0)):
         raise ValueError(f"span must be positive and t0 finite, got span={span}, t0={t0}")
@@ -106,34 +115,51 @@ def responses(t, v, t0, period, bits, span, max_step=MAX_STEP):
 
     # Keep the symbols whose whole span lies in the record
     fitted = min(len(bits), (samples.size - length) // per_symbol + 1)
-    if fitted < 2 * lags:
-        raise ValueError(f"{max(fitted, 0)} symbols have their whole span in the record, "
-                         f"at least {2 * lags} needed for a span of {lags} periods")
-    rows = samples[:fitted * per_symbol].reshape(fitted, per_symbol)
+    columns = (lags + 1) * stores
+    if fitted - skip < 2 * columns:
+        raise ValueError(f"{max(fitted - skip, 0)} symbols have their whole span in the record, "
+                         f"at least {2 * columns} needed for a span of {lags} periods")
+    rows = samples[skip * per_symbol:fitted * per_symbol].reshape(fitted - skip, per_symbol)
 
-    # Build the design matrix, one column pair per lag
-    design = np.zeros((fitted, 2 * lags))
+    # Build the design matrix: the part that a one adds, for each lag and
+    # store, and the background that every symbol slot carries, for each store
+    index = np.arange(skip, fitted)
+    design = np.zeros((fitted - skip, columns))
     for lag in range(lags):
-        design[lag:, 2 * lag] = bits[:fitted - lag]
-        design[lag:, 2 * lag + 1] = 1 - bits[:fitted - lag]
+        source = index - lag
+        known = source >= 0
+        for store in range(stores):
+            hit = known & (source % stores == store)
+            design[hit, lag * stores + store] = bits[source[hit]]
+    for store in range(stores):
+        design[index % stores == store, lags * stores + store] = 1.0
 
     # Solve per sample phase
     # Phases past the end of the span have one lag less than the others.
-    g1 = np.zeros(lags * per_symbol)
-    g0 = np.zeros(lags * per_symbol)
+    delta = np.zeros((stores, lags * per_symbol))
+    background = np.zeros((stores, per_symbol))
     split = length - (lags - 1) * per_symbol
     for used, first, last in ((lags, 0, split), (lags - 1, split, per_symbol)):
-        if used == 0 or first >= last:
+        if first >= last:
             continue
-        matrix = design[:, :2 * used]
+        keep = list(range(used * stores)) + list(range(lags * stores, columns))
+        matrix = design[:, keep]
         solution, _, rank, singular = np.linalg.lstsq(matrix, rows[:, first:last], rcond=None)
-        if rank < 2 * used or singular[-1] < 1e-9 * singular[0]:
+        if rank < len(keep) or singular[-1] < 1e-9 * singular[0]:
             raise ValueError(f"bits too few or too poorly mixed to separate a span of {lags} periods")
         for lag in range(used):
             offset = lag * per_symbol
-            g1[offset + first:offset + last] = solution[2 * lag]
-            g0[offset + first:offset + last] = solution[2 * lag + 1]
-    return g1[:length], g0[:length], dt
+            delta[:, offset + first:offset + last] = solution[lag * stores:(lag + 1) * stores]
+        background[:, first:last] = solution[used * stores:]
+
+    # Carry the background as a zero response one period long
+    g0 = np.zeros((stores, max(length, per_symbol)))
+    g0[:, :per_symbol] = background
+    g1 = g0.copy()
+    g1[:, :length] += delta[:, :length]
+    if stores == 1:
+        return g1[0], g0[0], dt
+    return g1, g0, dt
 
 
 def spectrum(g, dt, f_first, f_step, count):
@@ -148,35 +174,56 @@ def spectrum(g, dt, f_first, f_step, count):
 
 
 def ook_psd(g1, g0, dt, period, p=0.5, r_load=R_LOAD, bin_hz=1e6, f_max=12e9):
-    """Return (bin centres in Hz, one-sided OOK PSD in dBm per bin)."""
-    g1 = np.asarray(g1, float)
-    g0 = np.asarray(g0, float)
-    if g1.ndim != 1 or g1.shape != g0.shape or not g1.size:
+    """Return (bin centres in Hz, one-sided OOK PSD in dBm per bin).
+
+    g1 and g0 may hold one row a store, symbol k firing store k % stores, so
+    the process repeats every stores * period and a difference between the
+    stores shows as lines between the multiples of the symbol rate.
+    """
+    g1 = np.atleast_2d(np.asarray(g1, float))
+    g0 = np.atleast_2d(np.asarray(g0, float))
+    if g1.ndim != 2 or g1.shape != g0.shape or not g1.size:
         raise ValueError("g1 and g0 must be non-empty and equally long")
     if not 0 <= p <= 1:
         raise ValueError(f"p must lie in [0, 1], got {p}")
+    stores = g1.shape[0]
+    frame = stores * period
     bins = int(math.floor(f_max / bin_hz + 1e-9))
     centres = bin_hz * np.arange(1, bins + 1)
 
     # Integrate the continuous part by the midpoint rule
     # Long responses vary faster with frequency, so the bin is split finer for them.
-    steps = max(1, math.ceil(8 * g1.size * dt * bin_hz))
+    steps = max(1, math.ceil(8 * g1.shape[1] * dt * bin_hz))
     f_step = bin_hz / steps
-    difference = spectrum(g1 - g0, dt, centres[0] - bin_hz / 2 + f_step / 2, f_step, bins * steps)
-    density = 2 * p * (1 - p) * np.abs(difference) ** 2 / (r_load * period)
+    density = np.zeros(bins * steps)
+    for store in range(stores):
+        difference = spectrum(g1[store] - g0[store], dt, centres[0] - bin_hz / 2 + f_step / 2, f_step, bins * steps)
+        density += 2 * p * (1 - p) * np.abs(difference) ** 2 / (r_load * frame)
     power = density.reshape(bins, steps).sum(axis=1) * f_step
 
-    # Add the lines at multiples of the symbol rate
+    # Add the lines at multiples of the frame rate
     # A line on a bin edge belongs to the upper bin, hence the small positive guard.
-    count = int(math.floor((centres[-1] + bin_hz / 2) * period))
+    count = int(math.floor((centres[-1] + bin_hz / 2) * frame))
     if count:
-        rate = 1 / period
-        mean = (1 - p) * spectrum(g0, dt, rate, rate, count) + p * spectrum(g1, dt, rate, rate, count)
-        lines = 2 * np.abs(mean) ** 2 / (r_load * period ** 2)
-        index = np.floor(np.arange(1, count + 1) * rate / bin_hz + 0.5 + 1e-9).astype(int) - 1
+        rate = 1 / frame
+        lines_hz = rate * np.arange(1, count + 1)
+        mean = np.zeros(count, complex)
+        for store in range(stores):
+            shift = np.exp(-2j * np.pi * lines_hz * store * period)
+            mean += shift * ((1 - p) * spectrum(g0[store], dt, rate, rate, count)
+                             + p * spectrum(g1[store], dt, rate, rate, count))
+        lines = 2 * np.abs(mean) ** 2 / (r_load * frame ** 2)
+        index = np.floor(lines_hz / bin_hz + 0.5 + 1e-9).astype(int) - 1
         inside = (index >= 0) & (index < bins)
         np.add.at(power, index[inside], lines[inside])
     return centres, 10 * np.log10(np.maximum(power, 1e-30) / 1e-3)
+
+
+def store_energies(g1, g0, dt, r_load=R_LOAD):
+    """Return the energy (J) that a one adds over a zero, for each store."""
+    g1 = np.atleast_2d(np.asarray(g1, float))
+    g0 = np.atleast_2d(np.asarray(g0, float))
+    return np.sum((g1 - g0) ** 2, axis=1) * dt / r_load
 
 
 def band_peak(freqs, psd_dbm, f_low, f_high):
@@ -190,22 +237,26 @@ def band_peak(freqs, psd_dbm, f_low, f_high):
     return float(psd_dbm[best]), float(freqs[best])
 
 
-def symbol_errors(t, v, t0, period, bits, expected_energy, span, r_load=R_LOAD):
+def symbol_errors(t, v, t0, period, bits, expected_energy, span, stores=1, skip=0, r_load=R_LOAD):
     """Return (errors, decided bits) from the energy of each symbol window.
 
     The energy is the integral of v^2 / r_load in joules over
     [t_k, t_k + min(period, span)), after the tails of the earlier decided
     symbols are removed.  A one is decided above half of expected_energy.
+    The first skip symbols are history: taken as sent, neither decided nor
+    counted.
     """
     bits = parse_bits(bits)
     if not (expected_energy > 0 and math.isfinite(expected_energy)):
         raise ValueError(f"expected energy must be positive, got {expected_energy}")
-    g1, g0, dt = responses(t, v, t0, period, bits, span)
+    g1, g0, dt = responses(t, v, t0, period, bits, span, stores, skip)
+    g1 = np.atleast_2d(g1)
+    g0 = np.atleast_2d(g0)
     per_symbol = int(round(period / dt))
-    window = min(per_symbol, g1.size)
+    window = min(per_symbol, g1.shape[1])
 
     # Resample over every decision window
-    _, residual = resample(t, v, dt, start=t0, stop=t0 + (len(bits) * per_symbol + g1.size) * dt)
+    _, residual = resample(t, v, dt, start=t0, stop=t0 + (len(bits) * per_symbol + g1.shape[1]) * dt)
     if (len(bits) - 1) * per_symbol + window > residual.size:
         raise ValueError("record ends before the window of the last symbol")
 
@@ -213,12 +264,16 @@ def symbol_errors(t, v, t0, period, bits, expected_energy, span, r_load=R_LOAD):
     decided = []
     for index in range(len(bits)):
         start = index * per_symbol
-        energy = np.sum(residual[start:start + window] ** 2) * dt / r_load
-        one = energy > expected_energy / 2
-        decided.append(int(one))
-        stop = min(start + g1.size, residual.size)
-        residual[start:stop] -= (g1 if one else g0)[:stop - start]
-    errors = int(np.count_nonzero(np.array(decided) != bits))
+        if index < skip:
+            one = bool(bits[index])
+        else:
+            energy = np.sum(residual[start:start + window] ** 2) * dt / r_load
+            one = energy > expected_energy / 2
+            decided.append(int(one))
+        stop = min(start + g1.shape[1], residual.size)
+        store = index % len(g1)
+        residual[start:stop] -= (g1 if one else g0)[store][:stop - start]
+    errors = int(np.count_nonzero(np.array(decided) != bits[skip:]))
     return errors, decided
 
 

@@ -365,3 +365,88 @@ def test_cli_reports_peak(tmp_path):
     assert float(reported["psd_peak_ghz"]) == pytest.approx(peak_freq / 1e9, abs=1e-4)
     assert float(reported["gps_psd_dbm"]) == pytest.approx(gps, abs=1e-3)
     assert gps < peak
+
+
+def make_two_store_record(pulses, t0, period, bits, span, t_end):
+    # Symbol k fires store k % 2, each store with its own pulse
+    t, v = make_record(lambda x: 0 * x, lambda x: 0 * x, t0, period, bits, span, t_end)
+    for store, pulse in enumerate(pulses):
+        picked = [bit if index % 2 == store else 0 for index, bit in enumerate(bits)]
+        v += make_record(pulse, lambda x: 0 * x, t0, period, picked, span, t_end)[1]
+    return t, v
+
+
+def test_two_stores_lines_at_half_rate():
+    period, t0, p = 2e-9, 0.3e-9, 0.5
+    store_a = (0.3, 1 / (2 * np.pi * 6.5e9), 0.5e-9)
+    store_b = (0.24, 1 / (2 * np.pi * 6.5e9), 0.52e-9)
+    bits = prbs7(64)
+    frame = 2 * period
+
+    for order in ((store_a, store_b), (store_b, store_a)):
+        pulses = [monocycle(*pulse) for pulse in order]
+        t, v = make_two_store_record(pulses, t0, period, bits, period, t0 + 65 * period)
+        g1, g0, dt = psd.responses(t, v, t0, period, bits, period, stores=2)
+        energies = psd.store_energies(g1, g0, dt)
+        analytic = [np.sum(pulse(np.arange(g1.shape[1]) * dt) ** 2) * dt / R_LOAD for pulse in pulses]
+        print(f"store energies {energies} J, analytic {analytic} J")
+        assert np.allclose(energies, analytic, rtol=0.01)
+
+        # Odd lines of the two-symbol frame carry the difference of the stores
+        freqs, psd_dbm = psd.ook_psd(g1, g0, dt, period, p=p)
+        for n in (13, 14, 25, 26, 35, 36):
+            f = n / frame
+            spectra = [monocycle_spectrum(*pulse, f) for pulse in order]
+            mean = p * (spectra[0] + (-1) ** n * spectra[1])
+            continuum = p * (1 - p) * (abs(spectra[0]) ** 2 + abs(spectra[1]) ** 2) / (R_LOAD * period) * BIN_HZ
+            expected = dbm(2 * abs(mean) ** 2 / (R_LOAD * frame ** 2) + continuum)
+            found = bin_value(freqs, psd_dbm, f)
+            print(f"two stores, line {n} at {f / 1e9:.2f} GHz: {found:.3f} dBm, analytic {expected:.3f} dBm")
+            assert abs(found - expected) < TOLERANCE_DB
+
+    # One store alone would average the difference away
+    g1, g0, dt = psd.responses(t, v, t0, period, bits, period)
+    freqs, single = psd.ook_psd(g1, g0, dt, period, p=p)
+    odd = bin_value(freqs, single, 13 / frame)
+    print(f"one-store fit at the odd line: {odd:.3f} dBm")
+    assert odd < bin_value(freqs, psd_dbm, 13 / frame) - 10
+
+
+def test_history_tails_enter_the_fit():
+    period, span = 1e-9, 5e-9
+    ring = (0.3, 1e-9, 7e9)
+    bits = prbs7(80, state=0x35)
+    history = 6
+    assert bits[:history].sum() >= 2
+    t_first = 0.3e-9
+    t, v = make_record(damped_sine(*ring), lambda x: 0 * x, t_first, period, bits, span,
+                       t_first + 80 * period)
+
+    # Fit from the seventh symbol, with the six before as history
+    reference = damped_sine(*ring)(np.arange(int(round(span / 2e-12))) * 2e-12)
+    g1, g0, dt = psd.responses(t, v, t_first, period, bits, span, skip=history)
+    error = np.linalg.norm(g1[:reference.size] - reference) / np.linalg.norm(reference)
+    print(f"with history: g1 error {100 * error:.3f} %")
+    assert error < 0.01
+
+    # Without history the same window hides tails of unknown symbols
+    start = t_first + history * period
+    g1, g0, dt = psd.responses(t, v, start, period, bits[history:], span)
+    blind = np.linalg.norm(g1[:reference.size] - reference) / np.linalg.norm(reference)
+    print(f"without history: g1 error {100 * blind:.3f} %")
+    assert blind > 2 * error
+
+
+def test_two_store_symbol_errors():
+    bits = prbs7(64)
+    t0 = 0.4e-9
+    pulses = [damped_sine(*RING), damped_sine(0.25, 1.5e-9, 6e9)]
+    missing = 21 + 2 * int(np.argmax(bits[21::2]))
+    sent = bits.copy()
+    sent[missing] = 0
+    t, v = make_two_store_record(pulses, t0, RATE, sent, RING_SPAN, t0 + 64 * RATE + RING_SPAN)
+    errors, decided = psd.symbol_errors(t, v, t0, RATE, bits, ring_energy(), RING_SPAN, stores=2, skip=4)
+    wrong = [index + 4 for index, (bit, guess) in enumerate(zip(bits[4:], decided)) if bit != guess]
+    print(f"two stores, pulse {missing} of store B missing: {errors} errors at {wrong}")
+    assert errors == 1
+    assert wrong == [missing]

@@ -46,15 +46,16 @@ save i(vdummy) v(xref.fb) v(vref)
 tran 0.1n 2400n 0 0.5n
 
 * Intervals after the ramp, the enable and the three trim writes (codes 8, 8, 0, 8, 15).
-* Expected currents are hard-coded as 6 x 0.2 V / R, with R = 10.56k, 13.15k and 8.25k
-* for codes 8, 0 and 15 taken from the tt code table.
+* Expected currents are the tt figures ip_code8_ua, ip_code0_ua and ip_code15_ua of the
+* reference_codes bench. The 25 % window below takes the slow and fast corners.
 compose event_start values 100n 500n 900n 1400n 1900n
 compose event_end values 400n 900n 1400n 1900n 2400n
-compose ip_expected values 113.7u 113.7u 91.2u 113.7u 145.5u
+compose ip_expected values 112.1u 112.1u 71.7u 112.1u 205.3u
 
 let ip = i(vdummy)
 let fb_error = v(xref.fb) - v(vref)
 let settle_ns = 0
+let overshoot_pct = 0
 let valid = 1
 let ip_final = vector(5)
 let interval = 0
@@ -80,6 +81,15 @@ while interval < 5
     let settle_ns = settle
   end
 
+  * Overshoot after the ramp and after the enable
+  if interval < 2
+    let peak = vecmax(ip*window)
+    let overshoot = 100*(peak/final - 1)
+    if overshoot > overshoot_pct
+      let overshoot_pct = overshoot
+    end
+  end
+
   * Reject a reference that did not start
   if abs(final - ip_expected[interval]) > 0.25*ip_expected[interval]
     let valid = 0
@@ -89,8 +99,9 @@ while interval < 5
   end
 
   let final_ua = final*1e6
+  let peak_ua = vecmax(ip*window)*1e6
   let error_mv = error_final*1e3
-  echo "interval $&interval: I_P $&final_ua uA, follower source $&error_mv mV off VREF, settled after $&settle ns"
+  echo "interval $&interval: I_P $&final_ua uA, follower source $&error_mv mV off VREF, settled after $&settle ns, peak $&peak_ua uA"
   let interval = interval + 1
 end
 
@@ -101,6 +112,7 @@ let ip_code8_ua = ip_final[1]*1e6
 let ip_code0_ua = ip_final[2]*1e6
 let ip_code15_ua = ip_final[4]*1e6
 echo "settle_ns = $&settle_ns"
+echo "overshoot_pct = $&overshoot_pct"
 echo "ip_code8_ua = $&ip_code8_ua"
 echo "ip_code0_ua = $&ip_code0_ua"
 echo "ip_code15_ua = $&ip_code15_ua"

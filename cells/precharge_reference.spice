@@ -7,7 +7,7 @@ xmenp enb REF_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xmenn enb REF_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 
 * Mirror the reference 1:6
-xmdiode pg pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V_dsat near 0.19 V leaves room at IP = 0.75 V
+xmdiode pg pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V_dsat near 0.23 V at code 15 leaves at least 60 mV at IP = 0.75 V and 1.08 V
 xmout0 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
 xmout1 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
 xmout2 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
@@ -30,40 +30,33 @@ xmgoff fg enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmfol pg fg fb VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u ; weak inversion keeps the OTA output near 0.45 V
 
 * Kick the loop out of zero current
+* The kick lifts the OTA output to near its working level and pulls the mirror gate only gently,
+* so the follower takes over before the mirror gate passes its final value.
 xmkickp kick enb VDD VDD sg13_lv_pmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long for about 0.5 uA
 xmkickoff kick enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off state only
-xmsense kick ota VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sinks far more than xmkickp once the OTA output is up
-xmkick pg kick VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls the mirror gate down in about 30 ns
+xmsense kick ota VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, ends the kick below the OTA's working output level at every corner
+xmkickota VDD kick ota VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; follower, lifts the OTA output to 0.3 V in about 35 ns at tt
+xmkick pg kick VSS VSS sg13_lv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, l = 1u overshot 26 % at slow and the former 2u/1u 3 to 4 times
 
 * Fixed resistor
-xrfixh fb rfm VSS rhigh w=1u l=2.95u b=0 ; 4.52 kohm
-xrfixs rfm t3 VSS rsil w=0.5u l=236.5u b=0 ; 3.20 kohm, with the switches cancels the rhigh TC
+xrfixh fb rfm VSS rhigh w=1u l=1.99u b=0 ; 3.10 kohm, 57 % of the 5.44 kohm fixed part
+xrfixs rfm t3 VSS rsil w=0.5u l=172.5u b=0 ; 2.34 kohm, cancels the rhigh TC
 
-* Trim segments of 8, 4, 2 and 1 steps
-xru0h t3 u0m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru0s u0m t3s1 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru1h t3s1 u1m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru1s u1m t3s2 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru2h t3s2 u2m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru2s u2m t3s3 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru3h t3s3 u3m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru3s u3m t2 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru4h t2 u4m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru4s u4m t2s1 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru5h t2s1 u5m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru5s u5m t1 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru6h t1 u6m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru6s u6m t0 VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru7h t0 u7m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru7s u7m foot VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
-xru8h t0 u8m VSS rhigh w=3.6u l=0.96u b=0 ; unit, 415 ohm at minimum length
-xru8s u8m foot VSS rsil w=1u l=43u b=0 ; 304 ohm, balances the rhigh TC
+* Trim segments, weighted above binary so that the carry steps grow with the resistance
+xrs3h t3 m3 VSS rhigh w=1u l=2.28u b=0 ; 3.54 kohm of the 6.21 kohm segment
+xrs3s m3 t2 VSS rsil w=0.5u l=197.3u b=0 ; 2.67 kohm, same mix as the fixed part
+xrs2h t2 m2 VSS rhigh w=1u l=1.01u b=0 ; 1.65 kohm of the 2.92 kohm segment
+xrs2s m2 t1 VSS rsil w=0.5u l=93.0u b=0 ; 1.27 kohm, same mix as the fixed part
+xrs1h t1 m1 VSS rhigh w=3.6u l=1.91u b=0 ; 784 ohm of the 1.37 kohm segment
+xrs1s m1 t0 VSS rsil w=0.5u l=42.5u b=0 ; 590 ohm, same mix as the fixed part
+xrs0h t0 m0 VSS rhigh w=4.2u l=1u b=0 ; 370 ohm of the 648 ohm segment, wide to stay above minimum length
+xrs0s m0 foot VSS rsil w=0.5u l=19.4u b=0 ; 279 ohm, same mix as the fixed part
 
 * Bypass the segments
-xmsw3 t3 TRIM3 t2 VSS sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; on-resistance near a tenth of its 2.9 kohm segment
-xmsw2 t2 TRIM2 t1 VSS sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; near a tenth of 1.4 kohm
-xmsw1 t1 TRIM1 t0 VSS sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u ; near a tenth of 720 ohm
-xmsw0 t0 TRIM0 foot VSS sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; near a tenth of 360 ohm
+xmsw3 t3 TRIM3 t2 VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u ; on-resistance near 3 % of its segment
+xmsw2 t2 TRIM2 t1 VSS sg13_lv_nmos w=7.4u l=0.13u ng=2 as=2.516p ad=1.406p ps=16.16u pd=8.16u ; near 3 % of its segment
+xmsw1 t1 TRIM1 t0 VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; near 3 % of its segment
+xmsw0 t0 TRIM0 foot VSS sg13_lv_nmos w=33u l=0.13u ng=4 as=8.745p ad=6.27p ps=51.62u pd=34.52u ; near 3 % of its segment
 xmfoot foot REF_EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 30 ohm, stops follower leakage when off
 
 * Estimated wire loads
@@ -88,18 +81,9 @@ xcw17 t2 VSS cparasitic c=3f
 xcw18 t1 VSS cparasitic c=3f
 xcw19 t0 VSS cparasitic c=3f
 xcw20 foot VSS cparasitic c=3f
-xcw21 t3s1 VSS cparasitic c=1f
-xcw22 t3s2 VSS cparasitic c=1f
-xcw23 t3s3 VSS cparasitic c=1f
-xcw24 t2s1 VSS cparasitic c=1f
-xcw25 u0m VSS cparasitic c=1f
-xcw26 u1m VSS cparasitic c=1f
-xcw27 u2m VSS cparasitic c=1f
-xcw28 u3m VSS cparasitic c=1f
-xcw29 u4m VSS cparasitic c=1f
-xcw30 u5m VSS cparasitic c=1f
-xcw31 u6m VSS cparasitic c=1f
-xcw32 u7m VSS cparasitic c=1f
-xcw33 u8m VSS cparasitic c=1f
+xcw21 m3 VSS cparasitic c=2f
+xcw22 m2 VSS cparasitic c=1f
+xcw23 m1 VSS cparasitic c=1f
+xcw24 m0 VSS cparasitic c=1f
 
 .ends precharge_reference

@@ -7,27 +7,41 @@ import sys
 
 import numpy as np
 
-# Designed I_P(code)/I_P(8) of the trim array, from its tt code sweep
-CODE_RATIO = [
-    0.804, 0.824, 0.846, 0.868, 0.892, 0.917, 0.944, 0.973,
-    1.000, 1.032, 1.066, 1.103, 1.142, 1.184, 1.229, 1.278,
-]
+from trim_ratios import CODE_RATIO
+
+
+class OutOfTrimRange(ValueError):
+    """No code brings the die within one step of the target, so the die is rejected."""
 
 
 def code_for(vpp8, target, ratios=CODE_RATIO):
-    """Return the code whose vpp8 * ratio is nearest to target in dB, the lower one on a tie."""
+    """Return the code whose vpp8 * ratio is nearest to target in dB, the lower one on a tie.
+
+    Raises OutOfTrimRange when even the end code leaves the die more than the end step away.
+    """
     for name, value in (("vpp8", vpp8), ("target", target)):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive finite voltage, got {value}")
     table = np.asarray(ratios, float)
-    if table.ndim != 1 or not table.size or not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise ValueError("ratio table must hold positive finite numbers")
+    if table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("ratio table must hold at least two positive finite numbers")
     if np.any(np.diff(table) <= 0):
         raise ValueError("ratio table must increase with code")
 
     # Compare in dB and keep the lowest of equal distances
     distance = np.abs(np.log(vpp8 * table / target))
-    return int(np.flatnonzero(distance <= distance.min() + 1e-12)[0])
+    code = int(np.flatnonzero(distance <= distance.min() + 1e-12)[0])
+
+    # Reject a die that even an end code leaves more than one end step away
+    low_step = table[1] / table[0]
+    high_step = table[-1] / table[-2]
+    if vpp8 * table[0] > target * low_step * (1 + 1e-12):
+        raise OutOfTrimRange(f"die rejected: code 0 gives {vpp8 * table[0]:.4g} V, more than one step "
+                             f"({20 * math.log10(low_step):.2f} dB) above the target {target:.4g} V")
+    if vpp8 * table[-1] * high_step * (1 + 1e-12) < target:
+        raise OutOfTrimRange(f"die rejected: code {table.size - 1} gives {vpp8 * table[-1]:.4g} V, more than "
+                             f"one step ({20 * math.log10(high_step):.2f} dB) below the target {target:.4g} V")
+    return code
 
 
 def peak_to_peak(t, v, t_from):
@@ -52,6 +66,9 @@ def main(argv=None):
 
     try:
         code = code_for(args.vpp8, args.target)
+    except OutOfTrimRange as exc:
+        print(f"trim.py: {exc}", file=sys.stderr)
+        return 2
     except ValueError as exc:
         print(f"trim.py: {exc}", file=sys.stderr)
         return 1

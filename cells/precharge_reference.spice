@@ -7,17 +7,19 @@ xmenp enb REF_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 xmenn enb REF_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum logic
 
 * Mirror the reference 1:6
-xmdiode pg pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; V_dsat near 0.23 V at code 15 leaves at least 60 mV at IP = 0.75 V and 1.08 V
-xmout0 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
-xmout1 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
-xmout2 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
-xmout3 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
-xmout4 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
-xmout5 IP pg VDD VDD sg13_lv_pmos w=40u l=3u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; copy of the diode, L = 3u keeps I_P within 3% over IP
+* L = 2.2u keeps the gate pole near 23 ns at code 0, against 44 ns at 3u, so that every code settles
+* within 300 ns. I_P then falls by at most 3.2 % from IP = 0.2 V to 0.75 V (2.6 % at 3u).
+xmdiode pg pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; V_dsat near 0.23 V at code 15 leaves at least 60 mV at IP = 0.75 V and 1.08 V
+xmout0 IP pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; copy of the diode
+xmout1 IP pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; copy of the diode
+xmout2 IP pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; copy of the diode
+xmout3 IP pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; copy of the diode
+xmout4 IP pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; copy of the diode
+xmout5 IP pg VDD VDD sg13_lv_pmos w=29.2u l=2.2u ng=4 as=7.738p ad=5.548p ps=45.92u pd=30.72u ; copy of the diode
 xmoff pg REF_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off state only
 
 * OTA
-xmtail cs pg VDD VDD sg13_lv_pmos w=7u l=3u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; tail at 0.175 of the diode current
+xmtail cs pg VDD VDD sg13_lv_pmos w=5.1u l=2.2u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u ; tail at 0.175 of the diode current
 xminp nd VREF cs VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; body at VDD raises V_th and so the output ceiling
 xminn ota fb cs VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xminp
 xmloadd nd nd VSS VSS sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; long for gain, V_gs near the OTA output level
@@ -32,11 +34,11 @@ xmfol pg fg fb VSS sg13_lv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=6
 * Kick the loop out of zero current
 * The kick lifts the OTA output to near its working level and pulls the mirror gate only gently,
 * so the follower takes over before the mirror gate passes its final value.
-xmkickp kick enb VDD VDD sg13_lv_pmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long for about 0.5 uA
+xmkickp kick enb VDD VDD sg13_lv_pmos w=0.5u l=15u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long for about 1 uA, which xmsense still overcomes at fast
 xmkickoff kick enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; off state only
 xmsense kick ota VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, ends the kick below the OTA's working output level at every corner
 xmkickota VDD kick ota VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; follower, lifts the OTA output to 0.3 V in about 35 ns at tt
-xmkick pg kick VSS VSS sg13_lv_nmos w=1u l=1.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, l = 1u overshot 26 % at slow and the former 2u/1u 3 to 4 times
+xmkick pg kick VSS VSS sg13_lv_nmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, so that the kick stops short of the code 0 gate level at slow
 
 * Fixed resistor
 xrfixh fb rfm VSS rhigh w=1u l=1.99u b=0 ; 3.10 kohm, 57 % of the 5.44 kohm fixed part

@@ -27,5 +27,16 @@ test: deps logic
 signoff: deps logic
 	signoff run $(CONFIG)
 
+# Regenerate the trim ratios from the tt code sweep
+.PHONY: trim-table
+trim-table: logic
+	$(PYTHON) scripts/trim_table.py
+
+# Draw the LMPC core with the kit's PCells
+.PHONY: layout
+layout:
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lmpc_core.py
+
 clean:
 	rm -rf build

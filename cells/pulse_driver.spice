@@ -1,82 +1,158 @@
 * pulse driver
-* Each rising CLK edge opens one window. DIS rises for a one and PRE falls,
-* DUMP rises about 100 ps after DIS while DIS is still high (at the edge for a
-* zero), DIS falls about 180 ps after it rose, PRE rises, and DUMP falls last,
-* about 400 ps after DIS rose (tt). HOLD, or a clock stopped for about 40 ns, keeps PRE low and
-* DUMP high. Each complement leaves through as many stages as its partner (a
-* transmission gate stands in for the extra inverter), so the edges meet at
-* the store's compensation dummies.
 
-.subckt pulse_driver CLK SEND HOLD VDD VSS PRE PRE_B DIS DIS_B DUMP DUMP_B
+.subckt pulse_driver CLK SEND HOLD VDD VSS PREA_N PREB_N AWAY_N DISA DISA_N DISB DISB_N DUMPA DUMPA_N DUMPB DUMPB_N
 
-* clock input buffer
-xin1 CLK ck_b VDD VSS drv_inv wn=0.5u wp=1u
-xin2 ck_b c0 VDD VSS drv_inv wn=2u wp=4u
+* buffer the clock
+xin1 CLK ck_b VDD VSS drv_inv wn=2u wp=4u
+xin2 ck_b ck VDD VSS drv_inv wn=6u wp=12u
+xin3 ck ckn VDD VSS drv_inv wn=3u wp=6u
+* own buffers for the dump gates and the DIS release, the most loaded taps
+xin4 ck ckn_dump VDD VSS drv_inv wn=4u wp=8u
+xin5 ck ckn_release VDD VSS drv_inv wn=4u wp=8u
 
-* delay line taps
-* c2_b ends DIS, c3_n ends DUMP
-xd1 c0 d1 VDD VSS drv_inv wn=0.5u wp=1u
-xd2 d1 d2 VDD VSS drv_inv wn=0.5u wp=1u
-xd3 d2 c2_b VDD VSS drv_inv wn=0.5u wp=1u
-xd4 c2_b d4 VDD VSS drv_slow
-xd5 d4 c3_n VDD VSS drv_slow
+* delay the clock for the guard's edge pulse
+xd1 ck d1 VDD VSS drv_slow
+xd2 d1 d2 VDD VSS drv_slow
+xd3 d2 d3 VDD VSS drv_slow
+xd4 d3 ck_late VDD VSS drv_slow
 
-* window gates
-xgwin c0 c2_b win_b VDD VSS drv_nand2 wn=1u wp=1u
-xgsend SEND idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
-xisend send_n send_ok VDD VSS drv_inv wn=1u wp=2u
-xgdis c0 c2_b send_ok dis_n VDD VSS drv_nand3 wn=3u wp=2u
-
-* dump window, opened at the edge for a zero and one stage later for a one
-xgzero c0 send_n zero_b VDD VSS drv_nand2 wn=1u wp=1u
-xgstart zero_b ck_b dump_start VDD VSS drv_nand2 wn=1u wp=1u
-xgdmp dump_start c3_n dmp_b VDD VSS drv_nand2 wn=1u wp=1u
+* pulse the guard's timer reset at every rising edge
+xilate ck_late ck_late_b VDD VSS drv_inv wn=0.5u wp=1u
+xgpulse ck ck_late_b edge_b VDD VSS drv_nand2 wn=1u wp=1u
 
 * idle while HOLD or the clock has stopped
-xguard dmp_b stop VDD VSS drv_guard
+xguard edge_b stop VDD VSS drv_guard
 xgidle HOLD stop idle_b VDD VSS drv_nor2 wn=1u wp=4u
+xidle idle_b idle VDD VSS drv_inv wn=1u wp=2u
 
-* precharge and dump gates
-xwd1 win_b wd1 VDD VSS drv_inv wn=0.3u wp=0.6u
-xwd2 wd1 win_d VDD VSS drv_inv wn=0.3u wp=0.6u
-xgpre win_d idle_b pre_n VDD VSS drv_nand2 wn=1.5u wp=1.5u
-xgdump dmp_b idle_b dump_x VDD VSS drv_nand2 wn=1.5u wp=1.5u
+* toggle, held at zero while idle so it never starts metastable
+xmaster toggle_b master_x master ckn ck VDD VSS drv_latch
+xslave master slave_x slave ck ckn VDD VSS drv_latch
+xgtoggle slave_x idle toggle_raw VDD VSS drv_nor2 wn=2u wp=6u
 
-* DIS buffers, about 90 fF on each output
-xbd1 dis_n bd1 VDD VSS drv_inv wn=1.2u wp=2.4u
-xbd2 bd1 bd2 VDD VSS drv_inv wn=2.5u wp=5u
-xbd3 bd2 DIS VDD VSS drv_inv wn=8u wp=16u
-xbe1 dis_n be1 VDD VSS drv_tg wn=1.2u wp=2.4u
-xbe2 be1 be2 VDD VSS drv_inv wn=2.5u wp=5u
-xbe3 be2 DIS_B VDD VSS drv_inv wn=10u wp=11u
+* split the toggle, a pass gate matching the inverter, so both stores see the same delay
+xttoggle toggle_raw toggle VDD VSS drv_tg wn=2u wp=4u
+xitoggle toggle_raw toggle_b VDD VSS drv_inv wn=2u wp=4u
 
-* DUMP buffers, about 100 fF on DUMP and 50 fF on DUMP_B
-xbu1 dump_x bu1 VDD VSS drv_tg wn=1u wp=2u
-xbu2 bu1 bu2 VDD VSS drv_inv wn=2.5u wp=5u
-xbu3 bu2 DUMP VDD VSS drv_inv wn=9u wp=18u
-xbv1 dump_x bv1 VDD VSS drv_inv wn=0.5u wp=1u
-xbv2 bv1 bv2 VDD VSS drv_inv wn=1.5u wp=3u
-xbv3 bv2 DUMP_B VDD VSS drv_inv wn=5u wp=10u
+* latch each store's next firing while the clock is low
+* Store A precharges while the toggle is high and fires at the next edge.
+xgnexta toggle SEND idle_b nexta_b VDD VSS drv_nand3 wn=1u wp=1u
+xgnextb toggle_b SEND idle_b nextb_b VDD VSS drv_nand3 wn=1u wp=1u
+xlatcha nexta_b firea_x firea ckn ck VDD VSS drv_latch
+xlatchb nextb_b fireb_x fireb ckn ck VDD VSS drv_latch
 
-* PRE buffers, about 15 fF each
-* Both outputs fall fast and rise slowly, so the steering pair always has
-* one switch on and the mirror output never floats up.
-xbp1 pre_n bp1 VDD VSS drv_tg wn=1u wp=2u
-xbp2 bp1 PRE VDD VSS drv_inv wn=3u wp=1.2u
-xbp3 pre_n bp3 VDD VSS drv_inv wn=1u wp=2u
-xbp4 bp3 PRE_B VDD VSS drv_inv wn=3u wp=1.2u
+* fire windows, from the rising to the falling edge
+xgwina ck firea wina_b VDD VSS drv_nand2 wn=1u wp=1u
+xgwinb ck fireb winb_b VDD VSS drv_nand2 wn=1u wp=1u
+
+* lift pulses, about 80 ps from the rising edge
+xl1 ck l1 VDD VSS drv_inv wn=0.5u wp=1u
+xl2 l1 l2 VDD VSS drv_inv wn=0.5u wp=1u
+xl3 l2 ck_short_b VDD VSS drv_inv wn=0.5u wp=1u
+xglifta ck ck_short_b firea lifta_b VDD VSS drv_nand3 wn=3u wp=2u
+xgliftb ck ck_short_b fireb liftb_b VDD VSS drv_nand3 wn=3u wp=2u
+
+* dump each store from the moment its DIS is low until the next rising edge
+* The dump follows DIS itself rather than a delay, so DIS and DUMP cannot
+* overlap at any corner. The clock enters the last gate, so the dump ends
+* as early as it can after the edge.
+xsensea DISA disa_low VDD VSS drv_sense
+xsenseb DISB disb_low VDD VSS drv_sense
+xgdumpa toggle_b disa_low dumpa_b VDD VSS drv_nand2 wn=2u wp=2u
+xgdumpb toggle disb_low dumpb_b VDD VSS drv_nand2 wn=2u wp=2u
+xidumpa dumpa_b dumpa_en VDD VSS drv_inv wn=2u wp=4u
+xidumpb dumpb_b dumpb_en VDD VSS drv_inv wn=2u wp=4u
+xgidlea dumpa_en ckn_dump idle dumpa_x VDD VSS drv_aoi wn=10u wp=16u
+xgidleb dumpb_en ckn_dump idle dumpb_x VDD VSS drv_aoi wn=10u wp=16u
+
+* discharge switch stages
+xdisa wina_b lifta_b ckn_release DISA DISA_N VDD VSS drv_dis
+xdisb winb_b liftb_b ckn_release DISB DISB_N VDD VSS drv_dis
+
+* dump switch stages
+xdmpa dumpa_x DUMPA DUMPA_N VDD VSS drv_dump
+xdmpb dumpb_x DUMPB DUMPB_N VDD VSS drv_dump
+
+* take each store's precharge request from the clock edge itself
+* The store that fires now precharges next, which a latch holds from the
+* low phase, so the steering moves with the clock as DIS does and does not
+* wait for the toggle. The third term covers the hand-over at the falling edge.
+xlatchpa toggle latchpa_x pnexta ckn ck VDD VSS drv_latch
+xlatchpb toggle_b latchpb_x pnextb ckn ck VDD VSS drv_latch
+xgpa1 ck pnexta pa1 VDD VSS drv_nand2 wn=2u wp=2u
+xgpa2 ckn toggle pa2 VDD VSS drv_nand2 wn=2u wp=2u
+xgpa3 pnexta toggle pa3 VDD VSS drv_nand2 wn=1u wp=1u
+xgpb1 ck pnextb pb1 VDD VSS drv_nand2 wn=2u wp=2u
+xgpb2 ckn toggle_b pb2 VDD VSS drv_nand2 wn=2u wp=2u
+xgpb3 pnextb toggle_b pb3 VDD VSS drv_nand2 wn=1u wp=1u
+xgpa pa1 pa2 pa3 reqa VDD VSS drv_nand3 wn=3u wp=2u
+xgpb pb1 pb2 pb3 reqb VDD VSS drv_nand3 wn=3u wp=2u
+* start a precharge only once that store's DUMP has fallen under about 0.45 V
+xsensedumpa DUMPA dumpa_low VDD VSS drv_sense wp=4u
+xsensedumpb DUMPB dumpb_low VDD VSS drv_sense wp=4u
+xgprea reqa idle_b dumpa_low prea_x VDD VSS drv_nand3 wn=3u wp=2u
+xgpreb reqb idle_b dumpb_low preb_x VDD VSS drv_nand3 wn=3u wp=2u
+
+* steering stages
+* A steering switch turns off only once another one is on, sensed below
+* 0.35 V by NAND gates with weak PMOS, so IP always has a path and never
+* floats up.
+xoka PREB_N AWAY_N other_a VDD VSS drv_nand2 wn=2u wp=0.3u
+xokb PREA_N AWAY_N other_b VDD VSS drv_nand2 wn=2u wp=0.3u
+xokw PREA_N PREB_N other_w VDD VSS drv_nand2 wn=2u wp=0.3u
+xgsa prea_x other_a prea VDD VSS drv_nand2 wn=1.5u wp=1.5u
+xgsb preb_x other_b preb VDD VSS drv_nand2 wn=1.5u wp=1.5u
+xgsw idle_b other_w away VDD VSS drv_nand2 wn=1.5u wp=1.5u
+xopa prea PREA_N VDD VSS drv_inv wn=3u wp=4u
+xopb preb PREB_N VDD VSS drv_inv wn=3u wp=4u
+xoaway away AWAY_N VDD VSS drv_inv wn=3u wp=4u
 
 * wire loads
-xw1 c0 VSS cparasitic c=3f
-xw2 DIS VSS cparasitic c=10f
-xw3 DIS_B VSS cparasitic c=10f
-xw4 DUMP VSS cparasitic c=10f
-xw5 DUMP_B VSS cparasitic c=10f
-xw6 PRE VSS cparasitic c=5f
-xw7 PRE_B VSS cparasitic c=5f
-xw9 c2_b VSS cparasitic c=2f
-xw10 c3_n VSS cparasitic c=2f
+xw1 ck VSS cparasitic c=5f
+xw2 ckn VSS cparasitic c=3f
+xw3 toggle VSS cparasitic c=3f
+xw4 toggle_b VSS cparasitic c=3f
+xw6 idle_b VSS cparasitic c=3f
 .ends pulse_driver
+
+* discharge switch stage
+* The lift pulse lifts DIS to VDD and pulls DIS_N down through the last stage,
+* and then lets DIS float, so its gate rides up with the channel as OUT rises.
+* DIS falls, and DIS_N rises, through small devices after the window closes.
+.subckt drv_dis WIN_B LIFT_B CKN DIS DIS_N VDD VSS
+xw1 WIN_B win VDD VSS drv_inv wn=0.5u wp=1u
+xw2 win win_b2 VDD VSS drv_inv wn=0.5u wp=1u
+
+* taper the lift pulse up to the last stage
+xt1 LIFT_B lift VDD VSS drv_inv wn=2u wp=4u
+xt2 lift lift_b2 VDD VSS drv_inv wn=6u wp=12u
+
+* split the lift pulse, a pass gate matching the inverter
+xtl lift_b2 lift_gate_b VDD VSS drv_tg wn=12u wp=24u
+xil lift_b2 lift_gate VDD VSS drv_inv wn=6u wp=12u
+
+* last stage, lift devices sized for a 30 ps edge at slow
+xplift DIS lift_gate_b VDD VDD sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xnlift DIS_N lift_gate VSS VSS sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* release from the falling edge, about 100 ps, slow enough to keep its charge out of band
+* The release takes the clock straight from the input buffer, so the dump
+* that follows has as much of the low phase as it can.
+xnrel DIS CKN VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xprel DIS_N win VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* holds DIS low outside the window
+xnhold DIS win_b2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* keeps DIS_N low while DIS floats
+xnkeep DIS_N win VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends drv_dis
+
+* dump switch stage, both outputs leave one inverter after a matched split
+.subckt drv_dump X DUMP DUMP_N VDD VSS
+xtg X sa VDD VSS drv_tg wn=4u wp=8u
+xin X sb VDD VSS drv_inv wn=2u wp=4u
+xoa sa DUMP VDD VSS drv_inv wn=10u wp=20u
+xob sb DUMP_N VDD VSS drv_inv wn=5u wp=10u
+.ends drv_dump
 
 .subckt drv_inv A Y VDD VSS wn=0.5u wp=1u
 xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -84,7 +160,7 @@ xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp
 .ends drv_inv
 
 .subckt drv_slow A Y VDD VSS
-* 0.3 um channels slow the two taps that set where DUMP ends
+* 0.3 um channels for the delay taps
 xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp Y A VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends drv_slow
@@ -93,6 +169,16 @@ xp Y A VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn Y VDD A VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xp Y VSS A VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends drv_tg
+
+* latch, transparent while G is high, X = D and Q = not D
+.subckt drv_latch D X Q G G_B VDD VSS
+xn X G D VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp X G_B D VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xout X Q VDD VSS drv_inv wn=2u wp=4u
+* weak keeper, long channels so the pass gate overrides it
+xkn X Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkp X Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends drv_latch
 
 .subckt drv_nand2 A B Y VDD VSS wn=1u wp=1u
 xna Y A m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -117,15 +203,31 @@ xpa m A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(w
 xpb Y B m VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends drv_nor2
 
-* stopped-clock guard: a weak long PMOS charges the timer, every window
-* empties it, and STOP rises once the timer passes the inverter trip
-.subckt drv_guard DMP_B STOP VDD VSS
-* timer trips after 43 ns at tt, 25 ns at ff and -40 C, above the 20 ns
-* symbol period at 50 Mpps with margin
+* and-or-invert, Y = not ((A and B) or C)
+.subckt drv_aoi A B C Y VDD VSS wn=1u wp=2u
+xna Y A m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb m B VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnc Y C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa k A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb k B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpc Y C k VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_aoi
+
+* level sense with a low trip point, high only once its input is well under VDD/2
+.subckt drv_sense A Y VDD VSS wp=1u
+* strong NMOS pulls the trip point down
+xn Y A VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_sense
+
+* stopped-clock guard: a weak long PMOS charges the timer, every rising
+* clock edge empties it, and STOP rises once the timer passes the inverter trip
+.subckt drv_guard EDGE_B STOP VDD VSS
+* timer trips after about 40 ns at tt, above the 20 ns symbol period at 50 Mpps
 xpc tm VSS VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdi DMP_B dmp VDD VSS drv_inv wn=0.5u wp=1u
-* reset switch, empties the timer to a few percent in the DUMP window
-xnr tm dmp VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xdi EDGE_B edge VDD VSS drv_inv wn=0.5u wp=1u
+* reset switch, empties the timer within the edge pulse
+xnr tm edge VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xct tm VSS cap_cmim w=10.5u l=10.5u
 xs1 tm s1 VDD VSS drv_inv wn=0.3u wp=0.6u
 xs2 s1 STOP VDD VSS drv_inv wn=0.3u wp=0.6u

@@ -19,8 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 V_TARGET = 0.250
 # Antenna energy of one pulse of that die in one 50 Mpps symbol (J)
 ENERGY_50 = 4.4e-14
-# Reset window lost from every precharge at tt (s)
-RESET_WINDOW = 0.4e-9
+STORES = 2
 
 CLOCK_START = 450e-9
 EN_RISE = 170e-9
@@ -28,9 +27,8 @@ FIRST_MEASURED = 3
 LATENCY = 2
 RING = 12e-9
 SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
-NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)",
-         "@n.xdut.xcore.xstore.xmaway.nsg13_lv_pmos[ids]", "@n.xdut.xcore.xstore.xmpre.nsg13_lv_pmos[ids]",
-         "@n.xdut.xcore.xreference.xmout0.nsg13_lv_pmos[vdss]"]
+# Only nets: device names change once the core is extracted
+NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)"]
 
 
 def prbs7(count, state=0x7F):
@@ -123,7 +121,7 @@ class Bench:
         self.spice.command("reset")
         self.spice.command(f"option temp={temp:g}")
         self.spice.command("save " + " ".join(NODES))
-        stop = CLOCK_START + (count + LATENCY + FIRST_MEASURED) * period + RING
+        stop = CLOCK_START + (count + LATENCY) * period
         started = time.process_time()
         said = self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
         ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
@@ -142,45 +140,62 @@ def edges(vectors, vdd):
 
 
 def tester_figure(bench, vdd_trim=1.2, temp_trim=27.0):
-    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse, and I_P."""
-    vectors = bench.run(20e-9, 8, 1, 8, vdd_trim, temp_trim)
+    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse, and the hold current."""
+    vectors = bench.run(20e-9, FIRST_MEASURED + 5, 1, 8, vdd_trim, temp_trim)
     clock = edges(vectors, vdd_trim)
     current = reference_settle(vectors)[2]
     return trim.peak_to_peak(vectors["time"], vectors["v(ant)"], clock[LATENCY + 3]), current
+
+
+def lags(period):
+    return int(np.ceil(RING / period - 1e-9))
+
+
+def symbols_needed(rate):
+    """Clocked symbols after the latency: settling, history, the measured ones and their tails."""
+    period = 1e-6 / rate
+    return FIRST_MEASURED + 2 * lags(period) + SYMBOLS[rate] + 1
 
 
 def measure(vectors, period, count, vdd):
     """PSD, GPS band, power, symbol errors and diagnostics of one clocked run."""
     t, ant = vectors["time"], vectors["v(ant)"]
     clock = edges(vectors, vdd)
-    first = LATENCY + FIRST_MEASURED
-    span = np.ceil(RING / period) * period
-    total = count + int(round(span / period))
-    if len(clock) < first + total:
+    span = lags(period) * period
+    skip = FIRST_MEASURED + lags(period)
+    total = skip + count + lags(period)
+    if len(clock) < LATENCY + total:
         raise SpiceError(f"only {len(clock)} clock edges in the record")
-    bits = [BITS[index - LATENCY] for index in range(first, first + total)]
-    t0 = clock[first]
-    g1, g0, dt = psd.responses(t, ant, t0, period, bits, span)
+
+    # Fit each store's responses from the first data edge, the first symbols as history
+    bits = BITS[:total]
+    start = clock[LATENCY]
+    g1, g0, dt = psd.responses(t, ant, start, period, bits, span, stores=STORES, skip=skip)
     freqs, density = psd.ook_psd(g1, g0, dt, period)
     peak, peak_hz = psd.band_peak(freqs, density, 3.1e9, 10.6e9)
     gps, _ = psd.band_peak(freqs, density, 0.96e9, 1.61e9)
-    expected = ENERGY_50 * ((period - RESET_WINDOW) / (20e-9 - RESET_WINDOW)) ** 2
-    errors, _ = psd.symbol_errors(t, ant, t0, period, bits, expected, span)
+    energies = psd.store_energies(g1, g0, dt)
+    expected = ENERGY_50 * (period / 20e-9) ** 2
+    errors, _ = psd.symbol_errors(t, ant, start, period, bits, expected, span, stores=STORES, skip=skip)
+
+    # Take power and margins over the measured symbols
+    first = LATENCY + skip
+    t0 = clock[first]
     window = (t >= t0) & (t < t0 + count * period)
     current = -np.trapezoid(vectors["i(vsup)"][window], t[window]) / (t[window][-1] - t[window][0])
     send = crossings(t, vectors["v(xdut.send)"], vdd / 2, True).tolist() + crossings(t, vectors["v(xdut.send)"], vdd / 2, False).tolist()
     margins = [edge - max([change for change in send if change < edge], default=-1) for edge in clock[first:first + count]]
-    ip = vectors["v(xdut.xcore.ip)"]
-    mirror = (vdd - ip[window]) - np.abs(vectors["@n.xdut.xcore.xreference.xmout0.nsg13_lv_pmos[vdss]"][window])
+    headroom = vdd - vectors["v(xdut.xcore.ip)"][window]
     return {"psd_peak": peak, "psd_peak_ghz": peak_hz / 1e9, "gps_psd": gps, "power": current * vdd * 1e3,
-            "errors": errors, "send_margin_ps": min(margins) * 1e12, "mirror_margin_mv": mirror.min() * 1e3}
+            "errors": errors, "send_margin_ps": min(margins) * 1e12, "mirror_headroom_mv": headroom.min() * 1e3,
+            "store_imbalance_db": 10 * np.log10(energies.max() / energies.min()),
+            "pulse_energy_fj": energies.mean() * 1e15}
 
 
 def reference_settle(vectors):
-    """Settling of I_P, read in the away path while HOLD keeps the store dumped."""
+    """Settling of the supply current while HOLD keeps the stores dumped and I_P in the away path."""
     t = vectors["time"]
-    current = np.abs(vectors["@n.xdut.xcore.xstore.xmaway.nsg13_lv_pmos[ids]"]) + \
-        np.abs(vectors["@n.xdut.xcore.xstore.xmpre.nsg13_lv_pmos[ids]"])
+    current = -vectors["i(vsup)"]
     window = (t >= EN_RISE) & (t < CLOCK_START - 1e-9)
     final = current[window][-1]
     outside = window & (np.abs(current - final) > 0.01 * final)
@@ -209,21 +224,21 @@ def main(argv=None):
         print(f"tx: tester figure {vpp8 * 1e3:.1f} mVpp at code 8 gives code {code}", flush=True)
         print(f"vpp8_v = {vpp8:.5g}")
         print(f"trim_code = {code}")
-        print(f"ip_trim_ua = {trim_current:.4g}")
+        print(f"hold_current_trim_ua = {trim_current:.4g}")
 
         errors = 0
         for rate in rates:
             period = 1e-6 / rate
             count = SYMBOLS[rate]
-            vectors = bench.run(period, count + int(np.ceil(RING / period)), 0, code, vdd, temp)
+            vectors = bench.run(period, symbols_needed(rate), 0, code, vdd, temp)
             if rate == rates[0]:
                 settle, overshoot, final = reference_settle(vectors)
-                print(f"ref_settle_ns = {settle:.4g}")
-                print(f"ref_overshoot_pct = {overshoot:.4g}")
-                print(f"ip_ua = {final:.4g}")
-                # Same draw in both runs: the current follows the designed code ratio at 27 C and 1.2 V
+                print(f"hold_settle_ns = {settle:.4g}")
+                print(f"hold_overshoot_pct = {overshoot:.4g}")
+                print(f"hold_current_ua = {final:.4g}")
+                # Same draw in both runs: the hold current follows the designed code ratio at 27 C and 1.2 V
                 drift = (final / trim_current / trim.CODE_RATIO[code] - 1) * 100
-                print(f"ip_ratio_error_pct = {drift:.3g}")
+                print(f"hold_ratio_error_pct = {drift:.3g}")
             figures = measure(vectors, period, count, vdd)
             errors += figures["errors"]
             print(f"psd_peak_{rate}_dbm = {figures['psd_peak']:.4f}")
@@ -232,7 +247,9 @@ def main(argv=None):
             print(f"power_{rate}_mw = {figures['power']:.4f}")
             print(f"symbol_errors_{rate} = {figures['errors']}")
             print(f"send_margin_{rate}_ps = {figures['send_margin_ps']:.4g}")
-            print(f"mirror_margin_{rate}_mv = {figures['mirror_margin_mv']:.4g}")
+            print(f"mirror_headroom_{rate}_mv = {figures['mirror_headroom_mv']:.4g}")
+            print(f"store_imbalance_{rate}_db = {figures['store_imbalance_db']:.4f}")
+            print(f"pulse_energy_{rate}_fj = {figures['pulse_energy_fj']:.4g}")
         print(f"symbol_errors = {errors}")
     except (SpiceError, ValueError) as error:
         print(f"tx: failed: {error}", file=sys.stderr)

@@ -55,12 +55,11 @@ save i(vout) v(xdut.xreference_fb) v(vref)
 tran 0.1n 2400n 0 0.5n
 
 * Intervals after the ramp, the enable and the three trim writes (codes 8, 8, 0, 8, 15).
-* Expected currents are 6 x 0.2 V / R(code), with the element values written in the
-* reference's netlist: fixed 3.10k + 2.34k, segments 6.21k, 2.92k, 1.374k and 0.649k,
-* a segment bypassed when its bit is 1. R = 10.383k, 16.593k and 5.44k for codes 8, 0, 15.
+* The expected currents are the tt code sweep's CURRENT_UA in scripts/trim_ratios.py
+* (codes 8, 0 and 15), which includes the bypass switches' on-resistance.
 compose event_start values 100n 500n 900n 1400n 1900n
 compose event_end values 400n 900n 1400n 1900n 2400n
-compose ip_expected values 115.6u 115.6u 72.3u 115.6u 220.6u
+compose ip_expected values 112.111u 112.111u 71.783u 112.111u 205.096u
 
 let ip = i(vout)
 let fb_error = v(xdut.xreference_fb) - v(vref)

@@ -61,31 +61,4 @@ xmsw1 t1 TRIM1 t0 VSS sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36
 xmsw0 t0 TRIM0 foot VSS sg13_lv_nmos w=33u l=0.13u ng=4 as=8.745p ad=6.27p ps=51.62u pd=34.52u ; near 3 % of its segment
 xmfoot foot REF_EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 30 ohm, stops follower leakage when off
 
-* Estimated wire loads
-xcw0 VREF VSS cparasitic c=3f
-xcw1 REF_EN VSS cparasitic c=3f
-xcw2 TRIM3 VSS cparasitic c=2f
-xcw3 TRIM2 VSS cparasitic c=2f
-xcw4 TRIM1 VSS cparasitic c=2f
-xcw5 TRIM0 VSS cparasitic c=2f
-xcw6 IP VSS cparasitic c=5f ; route to the output pin
-xcw7 enb VSS cparasitic c=3f
-xcw8 pg VSS cparasitic c=12f ; route to seven mirror devices
-xcw9 cs VSS cparasitic c=3f
-xcw10 nd VSS cparasitic c=2f
-xcw11 ota VSS cparasitic c=3f
-xcw12 fg VSS cparasitic c=5f ; route along the follower fingers
-xcw13 fb VSS cparasitic c=5f ; route along the follower fingers
-xcw14 kick VSS cparasitic c=2f
-xcw15 rfm VSS cparasitic c=3f
-xcw16 t3 VSS cparasitic c=3f
-xcw17 t2 VSS cparasitic c=3f
-xcw18 t1 VSS cparasitic c=3f
-xcw19 t0 VSS cparasitic c=3f
-xcw20 foot VSS cparasitic c=3f
-xcw21 m3 VSS cparasitic c=2f
-xcw22 m2 VSS cparasitic c=1f
-xcw23 m1 VSS cparasitic c=1f
-xcw24 m0 VSS cparasitic c=1f
-
 .ends precharge_reference

@@ -9,35 +9,26 @@ import klayout.db as db
 # Device sizes as in the netlists: (w per finger, l, fingers) in um, the netlist's w being their product
 SIZES = {
     "store_cap_unit": (25.8, 25.8),  # XCA, XCB: four units each, 51.6u x 51.6u in all
-    "prea": (4.0, 0.13, 2),  # XMPREA
-    "preb": (4.0, 0.13, 2),  # XMPREB
-    "away": (4.0, 0.13, 2),  # XMAWAY
-    "disa": (7.0, 0.13, 8),  # XMDISA
-    "disac": (7.0, 0.13, 4),  # XMDISAC
-    "disao": (7.0, 0.13, 4),  # XMDISAO
-    "disb": (7.0, 0.13, 8),  # XMDISB
-    "disbc": (7.0, 0.13, 4),  # XMDISBC
-    "disbo": (7.0, 0.13, 4),  # XMDISBO
-    "dumpa": (5.0, 0.13, 8),  # XMDUMPA
-    "dumpac": (4.4, 0.13, 4),  # XMDUMPAC
-    "dumpb": (5.0, 0.13, 8),  # XMDUMPB
-    "dumpbc": (4.4, 0.13, 4),  # XMDUMPBC
+    "pre": (4.0, 0.13, 2),  # XMPREA, XMPREB, XMAWAY
+    "dis": (7.0, 0.13, 8),  # XMDISA, XMDISB, with half-size dummies XMDIS?C and XMDIS?O
+    "dump": (5.0, 0.13, 8),  # XMDUMPA, XMDUMPB
+    "dump_dummy": (4.4, 0.13, 4),  # XMDUMPAC, XMDUMPBC
     "enp": (1.0, 0.13, 1),  # xmenp
     "enn": (0.5, 0.13, 1),  # xmenn
-    "mirror": (10.0, 3.0, 2),  # one unit of xmdiode or xmout0..5, two units each
+    "mirror": (7.3, 2.2, 2),  # one unit of xmdiode or xmout0..5, two units each
     "off": (1.0, 0.13, 1),  # xmoff
-    "tail": (7.0, 3.0, 1),  # xmtail
+    "tail": (5.1, 2.2, 1),  # xmtail
     "pair": (2.0, 2.0, 4),  # xminp and xminn, two fingers each
     "load": (1.5, 5.0, 1),  # xmloadd, xmload
     "cc": (8.0, 8.0),  # xcc
     "rlink": (1.0, 0.5),  # xrlink
     "goff": (1.0, 0.13, 1),  # xmgoff
     "fol": (10.0, 2.0, 6),  # xmfol
-    "kickp": (0.5, 30.0, 1),  # xmkickp
+    "kickp": (0.5, 15.0, 1),  # xmkickp
     "kickoff": (0.5, 0.13, 1),  # xmkickoff
     "sense": (1.0, 2.0, 1),  # xmsense
     "kickota": (1.0, 0.5, 1),  # xmkickota
-    "kick": (1.0, 1.2, 1),  # xmkick
+    "kick": (1.0, 5.0, 1),  # xmkick
     "sw3": (3.5, 0.13, 1),  # xmsw3
     "sw2": (3.7, 0.13, 2),  # xmsw2
     "sw1": (8.0, 0.13, 2),  # xmsw1
@@ -57,10 +48,13 @@ TRIM_SEGMENTS = [
     ("t1", "m1", "t0", (3.6, 1.91), (0.5, 42.5)),
     ("t0", "m0", "foot", (4.2, 1.0), (0.5, 19.4)),
 ]
-PIECE_MAX = 50.0
+# Every extra piece adds two contact heads of about 9 ohm. At tt the extracted I_P at code 8 is 1.7 % under the
+# schematic with 25 um pieces, against 0.7 % with 50 um pieces, which cost 25 um more height.
+PIECE_MAX = 25.0
 
 PORTS = ["VDD", "VSS", "VREF", "REF_EN", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "OUT", "PREA_N", "PREB_N", "AWAY_N",
          "DISA", "DISA_N", "DISB", "DISB_N", "DUMPA", "DUMPA_N", "DUMPB", "DUMPB_N"]
+TRACK_SPACE = 0.3
 WIDE = {"VSS": 1.2, "VDD": 0.8, "OUT": 1.6, "csa": 1.6, "csb": 1.6, "ip": 0.6}
 
 LAYERS = {
@@ -278,7 +272,8 @@ def trim_array(row, x, y):
 def store_caps(y_top, x0):
     """Two rows of four units, A B A B over B A B A, with the plate buses between the rows. Returns (bottom, bus ends)."""
     side, _ = SIZES["store_cap_unit"]
-    pitch = side + 2.2
+    gap = 1.2
+    pitch = side + gap
     channel = 10.0
     upper = y_top - side
     lower = upper - channel - side
@@ -302,13 +297,13 @@ def store_caps(y_top, x0):
                 via("TopMetal1", "TopMetal2", tab_x, stub)
                 rect("TopMetal2", tab_x - 1.5, stub, tab_x + 1.5, bus_y)
     # Merge the bottom plates into one VSS sheet
-    rect("Metal5", x0 - 0.6, lower - 0.6, right - 2.2 + 0.6, y_top + 0.6)
+    rect("Metal5", x0 - 0.6, lower - 0.6, right - gap + 0.6, y_top + 0.6)
     # Run the buses out to the right edge. They lie on top of each other, so TopMetal1 stops short of the B drop.
-    rect("TopMetal1", x0, bus_y - 1.2, right + 3.6, bus_y + 1.2)
-    rect("TopMetal2", x0, bus_y - 1.2, right + 9.0, bus_y + 1.2)
-    stack("Metal4", "TopMetal1", right + 2.5, bus_y)
-    stack("Metal4", "TopMetal2", right + 7.5, bus_y)
-    return lower - 0.6, {"csa": (right + 2.5, bus_y), "csb": (right + 7.5, bus_y)}
+    rect("TopMetal1", x0, bus_y - 1.2, right + 1.6, bus_y + 1.2)
+    rect("TopMetal2", x0, bus_y - 1.2, right + 7.0, bus_y + 1.2)
+    stack("Metal4", "TopMetal1", right + 0.5, bus_y)
+    stack("Metal4", "TopMetal2", right + 5.5, bus_y)
+    return lower - 0.6, {"csa": (right + 0.5, bus_y), "csb": (right + 5.5, bus_y)}
 
 
 # Floor plan, built from the top down
@@ -326,7 +321,7 @@ def channel_nets(row):
 
 
 def track_pitch(net):
-    return WIDE.get(net, 0.3) + 0.45
+    return WIDE.get(net, 0.3) + TRACK_SPACE
 
 
 def open_channel(row, top_y):
@@ -346,30 +341,33 @@ cursor = cap_bottom - 3.0
 
 # Place the discharge and dump switches with their dummies, then the steering switches in their own well on IP
 print("placing the store switches")
-height = max(SIZES[key][0] for key in ("disa", "dumpa", "disac", "dumpac", "prea"))
+height = max(SIZES[key][0] for key in ("dis", "dump", "dump_dummy", "pre"))
 y = cursor - height - 1.2
-switches = [
-    ("dumpa", ["VSS", "csa"] * 4 + ["VSS"], ["DUMPA"] * 8),
-    ("dumpac", ["csa"] * 5, ["DUMPA_N"] * 4),
-    ("disac", ["csa"] * 5, ["DISA_N"] * 4),
-    ("disa", ["csa", "OUT"] * 4 + ["csa"], ["DISA"] * 8),
-    ("disao", ["OUT"] * 5, ["DISA_N"] * 4),
-    ("disbo", ["OUT"] * 5, ["DISB_N"] * 4),
-    ("disb", ["csb", "OUT"] * 4 + ["csb"], ["DISB"] * 8),
-    ("disbc", ["csb"] * 5, ["DISB_N"] * 4),
-    ("dumpbc", ["csb"] * 5, ["DUMPB_N"] * 4),
-    ("dumpb", ["VSS", "csb"] * 4 + ["VSS"], ["DUMPB"] * 8),
-]
+# Derive the dummies and the stripes from the size table
+SIZES["dis_dummy"] = SIZES["dis"][:2] + (SIZES["dis"][2] // 2,)
+dis_pairs = SIZES["dis"][2] // 2
+dump_pairs = SIZES["dump"][2] // 2
+dummy_fingers = SIZES["dis_dummy"][2]
+switches = []
+for store, gate_suffix in (("csa", "A"), ("csb", "B")):
+    dump = ("dump", ["VSS", store] * dump_pairs + ["VSS"], ["DUMP" + gate_suffix])
+    dump_dummy = ("dump_dummy", [store] * (SIZES["dump_dummy"][2] + 1), ["DUMP" + gate_suffix + "_N"])
+    store_dummy = ("dis_dummy", [store] * (dummy_fingers + 1), ["DIS" + gate_suffix + "_N"])
+    discharge = ("dis", [store, "OUT"] * dis_pairs + [store], ["DIS" + gate_suffix])
+    out_dummy = ("dis_dummy", ["OUT"] * (dummy_fingers + 1), ["DIS" + gate_suffix + "_N"])
+    group = [dump, dump_dummy, store_dummy, discharge, out_dummy]
+    # Mirror store B, so that the two OUT dummies meet in the middle
+    switches += group if store == "csa" else group[::-1]
 right = row_of("store", "nmos", y, X0 + 8.0, switches)
 ptap("store", X0 + 6.0, right + 1.0, y - 2.0)
 steering = [
-    ("prea", ["ip", "csa", "ip"], ["PREA_N"] * 2),
-    ("away", ["ip", "VSS", "ip"], ["AWAY_N"] * 2),
-    ("preb", ["ip", "csb", "ip"], ["PREB_N"] * 2),
+    ("pre", ["ip", "csa", "ip"], ["PREA_N"]),
+    ("pre", ["ip", "VSS", "ip"], ["AWAY_N"]),
+    ("pre", ["ip", "csb", "ip"], ["PREB_N"]),
 ]
 well = right + 2.4
 right = row_of("store", "pmos", y, well + 2.4, steering)
-rect("NWell", well, y - 2.6, right + 0.6, y + SIZES["prea"][0] + 0.6)
+rect("NWell", well, y - 2.6, right + 0.6, y + SIZES["pre"][0] + 0.6)
 ntap("store", "ip", well + 0.4, right, y - 2.0)
 cursor = open_channel("store", y - 2.6)
 
@@ -421,7 +419,8 @@ pin("ota", "ota", cc_x + cc_side + 2.0, y + cc_side / 2 + 1.0)
 rect("Metal5", cc_x - 0.6, y - 1.6, cc_x + 1.4, y)
 stack("Metal2", "Metal5", cc_x + 0.4, y - 1.1)
 pin("ota", "VSS", cc_x + 0.4, y - 1.1)
-CC_SPAN = (cc_x - 1.0, cc_x + cc_side + 1.0)
+# Keep the columns off the capacitor and off the Metal5 pad of its top-plate stack
+CC_SPAN = (cc_x - 1.0, cc_x + cc_side + 2.5)
 # Place the OTA loads, kick and enable NMOS beside the capacitor
 ota_nmos = [
     ("load", ["nd", "VSS"], ["nd"]),
@@ -445,7 +444,9 @@ cursor = open_channel("ota", y - 2.6)
 
 # Draw the trim array, then its switches and the follower
 print("drawing the trim array")
-y = cursor - PIECE_MAX - 8.0
+# Leave room for the tallest segment, an rhigh under its first rsil piece
+tallest = max(0.41 + high_l + 1.6 + pieces(sil_l)[0] for _, _, _, (_, high_l), (_, sil_l) in TRIM_SEGMENTS)
+y = cursor - max(tallest, PIECE_MAX) - 2.5
 after = trim_array("array", X0 + 1.0, y)
 nmos_row = [
     ("sw3", ["t3", "t2"], ["TRIM3"]),
@@ -497,7 +498,7 @@ for row, (top_y, here) in channels.items():
             tracks[net].append(level)
             via("Metal4", "Metal5", column_x[net], level)
         if len(xs) < 2 and net not in PORTS:
-            level -= half + 0.45
+            level -= half + TRACK_SPACE
             continue
         rect("Metal4", min(xs) - 0.3, level - half, max(xs) + 0.3, level + half)
         for _, x, y in here[net]:
@@ -506,7 +507,7 @@ for row, (top_y, here) in channels.items():
             drops[row].append((x, min(level, y), max(level, y), net))
         if net in PORTS and net not in column_x:
             top.shapes(layout.layer(*LABEL["Metal4"])).insert(db.Text(net, db.Trans(um(min(xs)), um(level))))
-        level -= half + 0.45
+        level -= half + TRACK_SPACE
 
 # Draw the columns and label the ports on them
 for net, x in column_x.items():

@@ -38,5 +38,16 @@ layout:
 	mkdir -p build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lmpc_core.py
 
+# Run each block's shortest bench once at the crossings of the ranges
+CROSSINGS := hot_low slow_hot slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := pulse filter_ac reference_loop reference_start restart
+.PHONY: crossings
+crossings: deps logic
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	    xargs -P 4 -L 1 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 \
+	        --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
+	tail -n 3 build/crossings/*.log
+
 clean:
 	rm -rf build

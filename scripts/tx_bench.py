@@ -112,16 +112,16 @@ class Bench:
         self.spice = Session(os.path.join(folder, "ngspice.log"))
         self.spice.load(path)
 
-    def run(self, period, count, ones, code, vdd, temp):
-        """One power-up and count clocked symbols; returns the saved vectors."""
+    def run(self, period, count, ones, code, vdd, temp, start=CLOCK_START):
+        """One power-up and count clocked symbols from start; returns the saved vectors."""
         code_bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-        for name, value in {"tb": period, "ones": ones, "vsup": vdd, **code_bits}.items():
+        for name, value in {"tb": period, "ones": ones, "vsup": vdd, "tstart": start, **code_bits}.items():
             self.spice.command(f"alterparam {name}={value:.12g}")
         # Set the temperature after reset, which would restore the deck's .temp
         self.spice.command("reset")
         self.spice.command(f"option temp={temp:g}")
         self.spice.command("save " + " ".join(NODES))
-        stop = CLOCK_START + (count + LATENCY) * period
+        stop = start + (count + LATENCY) * period
         started = time.process_time()
         said = self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
         ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
@@ -204,9 +204,38 @@ def reference_settle(vectors):
     return settle * 1e9, overshoot * 100, final * 1e6
 
 
+def running_enable(bench, vdd, temp, rate=200, lead=70e-9, after=400e-9):
+    """Pulses sent when EN rises with the clock already running, all ones at code 8."""
+    period = 1e-6 / rate
+    start = EN_RISE - lead
+    count = int(round((lead + after) / period))
+    vectors = bench.run(period, count, 1, 8, vdd, temp, start=start)
+    t, ant = vectors["time"], vectors["v(ant)"]
+    clock = edges(vectors, vdd)
+
+    # Take each symbol's peak-to-peak against the last ten
+    swings = []
+    for edge in clock[:-1]:
+        window = ant[(t >= edge) & (t < edge + period)]
+        swings.append((edge, window.max() - window.min()))
+    settled = np.median([swing for _, swing in swings[-10:]])
+    if not settled > 0:
+        raise SpiceError("no settled pulses at the end of the running-enable record")
+    sent = [(edge, 20 * np.log10(swing / settled)) for edge, swing in swings if swing > 0.1 * settled]
+    if not sent:
+        raise SpiceError("no pulse after the enable")
+    late = [edge for edge, level in sent if abs(level) > 1.0]
+    print(f"tx: running enable, first pulse {(sent[0][0] - EN_RISE) * 1e9:.1f} ns after EN at {sent[0][1]:+.2f} dB", flush=True)
+    print(f"running_first_pulse_ns = {(sent[0][0] - EN_RISE) * 1e9:.4g}")
+    print(f"running_first_pulse_db = {sent[0][1]:.4f}")
+    print(f"running_worst_db = {min(level for _, level in sent):.4f}")
+    print(f"running_settle_ns = {((max(late) - EN_RISE) * 1e9 if late else 0.0):.4g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Transmitter bench")
     parser.add_argument("--rates", default="", help="PRRs in Mpps (default: all at tt, 50 and 1000 elsewhere)")
+    parser.add_argument("--running-enable", action="store_true", help="only the case of EN rising with the clock running")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -217,6 +246,9 @@ def main(argv=None):
 
     try:
         bench = Bench(folder)
+        if args.running_enable:
+            running_enable(bench, vdd, temp)
+            return 0
 
         # Trim at 27 C and 1.2 V, then hold the code
         vpp8, trim_current = tester_figure(bench)

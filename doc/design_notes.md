@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. The figures come from ngspice runs at tt (27 C, 1.2 V) unless the entry names another corner. Scratch runs that are not benches of the project are called hand runs.
+Each entry is a failure met while the design was built, with its cause and the fix. The figures come from ngspice runs at tt (27 C, 1.2 V) unless the entry names another corner. Scratch runs that are not benches of the project are called hand runs.
 
 ## Ladder tuned for a stiff source drained C_S
 
@@ -65,3 +65,35 @@ One tx run at 1 Gpps (77 clocked symbols after a 450 ns start-up) took 213 s of 
 In a shared-library ngspice session, `option temp` set before `reset` is lost, because reset reloads the deck's `.temp`. The first slow and fast tx runs therefore trimmed at the corner's temperature instead of 27 C. The tx bench now sets the temperature after reset and fails unless ngspice reports the wanted temperature.
 
 A `save` of device quantities (`@n...[ids]`) does not survive `reset` in a shared-library ngspice session, so the tx bench issues `save` again after every reset.
+
+# Two stores in turns
+
+The entries below were met while the design moved to two stores fired in turns, the wider trim and the drawn core.
+
+## Trim steps of a linear array
+
+A 4-bit array whose resistance (or conductance) is linear in the code has its largest relative step at one end, 1 + (r - 1)/15, which is 1.121 for the 2.82 span that 9 dB of PSD needs. That leaves no room under the 1 dB step limit. The segments now carry weights of about 1 : 2.11 : 4.45 : 9.40 (segments of 6.21, 2.92, 1.374 and 0.649 kohm over a fixed 5.44 kohm), so the carry steps are larger where the resistance is larger. The first weights gave a 0.924 dB step in the schematic because the bypass switches add their own resistance. A numerical search over the lengths found no choice under a ratio of about 1.108 for this array, and the design keeps 1.112 (0.93 dB at the worst corner) with a span of 9.05 to 9.12 dB.
+
+## Start-up overshoot of the reference
+
+I_P reached 3.1 to 4.4 times its final value during start-up, because the kick current flows for as long as the OTA output needs to slew its 0.65 pF load, and the 6.5 pF mirror gate then recovers in about 37 ns. A longer kick device alone still overshot by 100 to 240 %, and at L = 3 to 4 um the slow corner missed 300 ns. A wider tail broke regulation at fast and code 15, and gating the sense device from the OTA's internal nodes stopped the kick from firing. The kick now also lifts the OTA output through a small NMOS (xmkickota), pulls the mirror gate weakly, and its sense device is weaker. Overshoot is under 1 % at every corner.
+
+## Reference start-up from code 0
+
+Enabled at code 0, the reference took 326 ns at tt and 318 ns at fast, because the mirror gate (about 6.2 pF against 141 uS at code 0) made a 44 ns pole outside the loop. Faster loops (a wider follower, a smaller Cc, a wider tail) gave 316 to 346 ns. The mirror devices were shortened from 3 um to 2.2 um at the same W/L, which halves that pole. The shorter mirror then overshot by 113 to 174 % at slow, so the kick device went from 1.2 um to 5 um long. At ss, 1.08 V and 85 C the weaker kick took 340 ns, and xmkickp went from 30 um to 15 um long. The start-up bench now starts from codes 0, 8 and 15 and after a ramp at code 0, and settles within 152 to 199 ns. I_P now droops by up to 3.2 % from IP = 0.2 V to 0.75 V at slow, code 0, 1.08 V (2.6 % with 3 um).
+
+## Steering switch let IP float in the two-store driver
+
+With asymmetric edges alone, a steering switch turned off once its gate had risen only about 0.25 V, before the next switch was on, and IP rose to 0.81 V. The first two-store driver fixed it with level-sensing interlocks on the gates, which cost so many gate delays that the steering moved about 170 ps after the discharge switch closed at tt and past the next edge at slow.
+
+## Unequal stores
+
+The precharge requests of stores A and B first came from the toggle and its complement, whose rising and falling edges differ, so V_C of the two stores differed by 12 %. A matched pass-gate and inverter split and clock-timed requests brought it to 1.4 %.
+
+## Operating point at slow
+
+At ss and -40 C the operating point of the pulse chain did not converge with the ESD diodes on ANT. `.nodeset v(ant)=0 v(out)=0` in the pulse, feedthrough and restart decks fixed it.
+
+## Drawing the core
+
+The kit's PCells (library SG13_dev) load only under `klayout -zz -r`, not in the plain klayout Python module. The MOS PCells draw no gate contacts, so the script adds poly and a via_stack on GatPoly. ntap1 also draws nBuLay, so the n+ well strips are drawn by hand. Magic left each cap_cmim top plate unconnected while the TopMetal1 tab touched only the plate's 0.04 um overhang, and a 2 um overlap fixed it. KLayout's deck flags features off the 5 nm grid, so every coordinate is snapped. Single-via landing pads broke the 0.144 um^2 minimum metal area on Metal2 to Metal4 and got patches. An rhigh body under an rsil body needs 1.6 um between them (EXTB.b and EXTB.c). Every extra rsil piece adds end resistance in the extracted netlist, and with 25 um pieces code 15 at slow fell out of the start-up bench's 25 % window, so the pieces are at most 50 um long. The LVS check refuses the schematic's estimated wire-load capacitors as ideal elements, so the drawn blocks lost them.

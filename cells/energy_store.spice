@@ -13,15 +13,18 @@ XMPREB csb PREB_N IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.3
 * away path takes I_P in HOLD, same size so IP barely moves
 XMAWAY VSS AWAY_N IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
+* discharge switch width, 8 fingers, the dummies half of it in 4
+.param wdis=56u
+
 * store A discharge switch and its half-size dummies
-XMDISA OUT DISA csa VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
-XMDISAC csa DISA_N csa VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-XMDISAO OUT DISA_N OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XMDISA OUT DISA csa VSS sg13_lv_nmos w={wdis} l=0.13u ng=8 as={wdis*0.2275u} ad={wdis*0.19u} ps={10*(wdis/8+0.364u)} pd={8*(wdis/8+0.38u)}
+XMDISAC csa DISA_N csa VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
+XMDISAO OUT DISA_N OUT VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
 
 * store B discharge switch and its half-size dummies
-XMDISB OUT DISB csb VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
-XMDISBC csb DISB_N csb VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-XMDISBO OUT DISB_N OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XMDISB OUT DISB csb VSS sg13_lv_nmos w={wdis} l=0.13u ng=8 as={wdis*0.2275u} ad={wdis*0.19u} ps={10*(wdis/8+0.364u)} pd={8*(wdis/8+0.38u)}
+XMDISBC csb DISB_N csb VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
+XMDISBO OUT DISB_N OUT VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
 
 * dump switches, about 16 ohm, 65 ps with the store against a window of 300 ps or more
 XMDUMPA csa DUMPA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=56.2u pd=41.9u

@@ -1,6 +1,7 @@
 # argpulsetrim
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/argpulsetrim.toml
 CORNER ?= tt
 
@@ -17,14 +18,14 @@ build/tx_control.spice: rtl/tx_control.sv scripts/synth_logic.sh scripts/verilog
 	bash scripts/synth_logic.sh
 
 # Run the macro at one corner and print its PSD peaks
-tx: deps logic
+tx: deps logic layout
 	signoff sim $(CONFIG) tx --corner $(CORNER)
 
 test: deps logic
 	$(PYTHON) -m pytest -v tests
 	bash tests/logic/run_tb.sh
 
-signoff: deps logic
+signoff: deps logic layout
 	signoff run $(CONFIG)
 
 # Regenerate the trim ratios from the tt code sweep
@@ -48,6 +49,35 @@ crossings: deps logic
 	    xargs -P 4 -L 1 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 \
 	        --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
 	tail -n 3 build/crossings/*.log
+
+# Write the results tables of the README and the datasheet from a run's values
+VALUES ?= build/signoff/argpulsetrim/spec/values.csv
+RUN ?= signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone
+RESULT_ROWS := \
+	--row "psd_tt_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz" \
+	--row "psd_tt_200|PSD peak in 3.1 to 10.6 GHz, 200 Mpps|-54 to -41.3 dBm/MHz" \
+	--row "psd_tt_500|PSD peak in 3.1 to 10.6 GHz, 500 Mpps|-54 to -41.3 dBm/MHz" \
+	--row "psd_peak_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz" \
+	--row "psd_peak_1000|PSD peak in 3.1 to 10.6 GHz, 1000 Mpps|-54 to -41.3 dBm/MHz" \
+	--row "gps_psd_50|Highest PSD in 0.96 to 1.61 GHz, 50 Mpps|at most -75.3 dBm/MHz" \
+	--row "gps_psd_1000|Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps|at most -75.3 dBm/MHz" \
+	--row "tx_sends|Symbol errors|0" \
+	--row "power_1000|Supply power, 1000 Mpps|at most 2 mW" \
+	--row "power_50|Supply power, 50 Mpps (stretch)|at most 0.3 mW" \
+	--row "psd_mismatch_200|PSD peak sigma over 10 trimmed mismatch samples, 200 Mpps|at most 0.5 dB" \
+	--row "reference_phase_margin|Reference loop phase margin|at least 45 deg" \
+	--row "reference_startup|Reference settling to 1 %|at most 300 ns" \
+	--row "trim_span|Trim span|at least 9 dB" \
+	--row "trim_step|Largest trim step|at most 1 dB" \
+	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB"
+CORE_VALUES ?= build/signoff/lmpc_core/spec/values.csv
+CORE_RUN ?= signoff run signoff/lmpc_core.toml in .ci/run on a clean clone
+.PHONY: docs
+docs:
+	$(PYTHON) scripts/results_table.py $(VALUES) README.md --name transmitter --run "$(RUN)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name transmitter --run "$(RUN)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" \
+	    --row "core_startup|Core start-up to 1 %, extracted|at most 300 ns"
 
 clean:
 	rm -rf build

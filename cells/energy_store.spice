@@ -1,41 +1,30 @@
 * energy store
+* PRE high steers I_P into C_S. DIS joins C_S to OUT for a one, DUMP returns
+* C_S (and OUT through DIS) to VSS. The _B inputs are the complements, timed
+* with their partners, and drive the half-size charge compensation dummies.
 
-.subckt energy_store VDD VSS IP OUT PREA_N PREB_N AWAY_N DISA DISA_N DISB DISB_N DUMPA DUMPA_N DUMPB DUMPB_N
+.subckt energy_store VDD VSS IP OUT PRE PRE_B DIS DIS_B DUMP DUMP_B
 
-* storage capacitors, 4 pF each
-XCA csa VSS cap_cmim w=51.6u l=51.6u
-XCB csb VSS cap_cmim w=51.6u l=51.6u
+* storage capacitor, 4 pF so the pulse droops little into the ladder
+XCS cs VSS cap_cmim w=51.6u l=51.6u
 
-* precharge steering, one switch on at every moment
+* precharge steering pair
 * 8u in its own well on IP keeps IP near 0.6 V, inside the mirror's headroom
-XMPREA csa PREA_N IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMPREB csb PREB_N IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* away path takes I_P in HOLD, same size so IP barely moves
-XMAWAY VSS AWAY_N IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMPRE cs PRE_B IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* away path matches the precharge switch, so IP barely moves when it steers
+XMAWAY VSS PRE IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* discharge switch width, 8 fingers, the dummies half of it in 4
-.param wdis=56u
+* discharge switch, about 12 ohm, the source resistance the ladder expects
+XMDIS OUT DIS cs VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+* discharge dummies, half size on each side, take back the channel and
+* overlap charge of DIS so that it reaches neither C_S nor the ladder
+XMDISC1 cs DIS_B cs VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
 
-* store A discharge switch and its half-size dummies
-XMDISA OUT DISA csa VSS sg13_lv_nmos w={wdis} l=0.13u ng=8 as={wdis*0.2275u} ad={wdis*0.19u} ps={10*(wdis/8+0.364u)} pd={8*(wdis/8+0.38u)}
-XMDISAC csa DISA_N csa VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
-XMDISAO OUT DISA_N OUT VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
+* dump switch, about 10 ohm, 40 ps with C_S against a 260 ps DUMP window
+XMDUMP cs DUMP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+* dump dummy takes back the charge that DUMP leaves on C_S, sized by
+* simulation to centre the pedestal between the slow and fast corners
+XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=28.1u l=0.13u ng=4 as=7.447p ad=5.339p ps=44.27u pd=29.62u
 
-* store B discharge switch and its half-size dummies
-XMDISB OUT DISB csb VSS sg13_lv_nmos w={wdis} l=0.13u ng=8 as={wdis*0.2275u} ad={wdis*0.19u} ps={10*(wdis/8+0.364u)} pd={8*(wdis/8+0.38u)}
-XMDISBC csb DISB_N csb VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
-XMDISBO OUT DISB_N OUT VSS sg13_lv_nmos w={wdis/2} l=0.13u ng=4 as={wdis*0.1325u} ad={wdis*0.095u} ps={6*(wdis/8+0.353u)} pd={4*(wdis/8+0.38u)}
-
-* dump switches, about 16 ohm, 65 ps with the store against a window of 300 ps or more
-XMDUMPA csa DUMPA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=56.2u pd=41.9u
-XMDUMPB csb DUMPB VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=56.2u pd=41.9u
-* dump dummies, a little under half size as the first cut found by simulation
-XMDUMPAC csa DUMPA_N csa VSS sg13_lv_nmos w=17.6u l=0.13u ng=4 as=4.66p ad=3.34p ps=29.6u pd=20.0u
-XMDUMPBC csb DUMPB_N csb VSS sg13_lv_nmos w=17.6u l=0.13u ng=4 as=4.66p ad=3.34p ps=29.6u pd=20.0u
-
-* wire loads
-XW1 csa VSS cparasitic c=20f
-XW2 csb VSS cparasitic c=20f
-XW3 OUT VSS cparasitic c=20f
-XW4 IP VSS cparasitic c=5f
 .ends energy_store

@@ -5,30 +5,25 @@
 
 .subckt shaping_filter IN ANT VSS
 
-* The store steps OUT through C_S, so its spectrum falls as 1/f. The values
-* put the passband near 3.3 GHz, where the step has the most energy, and were
-* found on a linear model of the store, the ladder and the antenna load for
-* the largest step PSD peak with the GPS band 40 dB under it (33 dB with the
-* capacitors 10% high).
-
-* input shunt coil, rings with C_S above the GPS band and holds IN at VSS
-L1 IN n1 0.673n
-R1 n1 VSS 2.90
-* first series capacitor, 1.68 pF
-XC2 IN mid cap_cmim w=33.5u l=33.5u
-* middle shunt coil, at the 5 nH limit of a lumped coil
-L3 mid n3 5.0n
-R3 n3 VSS 21.52
-* GPS trap, series resonance at 1.52 GHz, 1.45 to 1.61 GHz over the
-* capacitor corners
-LT mid nt 1.449n
-RT nt ntc 1.39
-XCT ntc VSS cap_cmim w=70.8u l=70.8u
-* second series capacitor, 1.09 pF
-XC4 mid ANT cap_cmim w=27.0u l=27.0u
-* output shunt coil, tunes out the pad and ESD capacitance
-L5 ANT n5 2.095n
-R5 n5 VSS 9.02
+* input shunt coil, also holds IN at VSS between pulses
+* values from a transient optimisation with the store and switches as source
+L1 IN n1 1.51n
+R1 n1 VSS 6.50
+* first series capacitor, 0.49 pF, small against C_S so little charge is shared
+XC2 IN mid cap_cmim w=18.1u l=18.1u
+* middle shunt coil, sets the lower band edge with the capacitors
+L3 mid n3 3.05n
+R3 n3 VSS 13.13
+* GPS trap, series resonance at 1.56 GHz, so that it stays near the band
+* when the capacitors are 10% high
+LT mid nt 2.5n
+RT nt ntc 2.45
+XCT ntc VSS cap_cmim w=52.7u l=52.7u
+* second series capacitor, 2.88 pF
+XC4 mid ANT cap_cmim w=43.8u l=43.8u
+* output shunt coil, tunes out the pad and ESD capacitance near 9.6 GHz
+L5 ANT n5 1.71n
+R5 n5 VSS 7.36
 
 * wire loads
 XW1 IN VSS cparasitic c=10f

@@ -184,3 +184,84 @@ Second review
        unless the settled current is within 25 % of 6 VREF/R for the code
        and the follower source is within 5 mV of VREF.
      - ``reference_start``
+
+Third review
+------------
+
+The first cut was run at the three corners, which showed M1 to M3. The plan
+then moved to two stores fired in turns, and the revised plan was read again
+from the requirements alone, which gave V1 to V5. The two-store circuits were
+built and measured, but their step pulse came out 5 to 7 dB weaker than the
+plan assumed (design notes, two stores in turns), so this release keeps the
+single store. Cases that only the two-store design fixes stay open and are
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - One store with a reset window inside the symbol precharges for 45 to
+       69 % of the symbol at 1 Gpps, depending on the corner, so V_C is not
+       proportional to T_b.
+     - serious
+     - Open. Two stores in turns remove the window, but their pulse is too
+       weak as built.
+     - rows ``psd_peak_1000`` at every corner
+   * - M2
+     - The tester figure at code 8 spans 5.6 dB from ss to ff, while the trim
+       spans 4 dB of PSD, so the ss die saturates the trim.
+     - serious
+     - Trim of 9.1 dB of PSD in near-geometric steps of at most 0.93 dB.
+       ``scripts/trim.py`` rejects a die that no code brings within one step
+       of the target.
+     - ``reference_codes``, rows ``trim_span``, ``trim_step`` and
+       ``trim_monotonic``; ``tests/test_trim.py``; ``tx`` prints
+       ``trim_code``
+   * - M3
+     - The ss die loses about 6 dB from 27 C and 1.2 V to -40 C and 1.08 V,
+       because the driver's window timing shapes the pulse.
+     - serious
+     - Open. The wider trim lifts the ss die by 0.9 dB more than before, but
+       the loss over temperature and supply remains.
+     - rows ``psd_peak_50`` and ``tx_sends`` at slow
+   * - V1
+     - The SEND latch passes the next bit while a store still fires, so a
+       driver that reads SEND during the pulse closes DUMP early.
+     - serious
+     - Open for the single store, whose driver reads SEND through its
+       window. The two-store drivers latched each store's bit while CLK was
+       low.
+     - ``pulse`` prints ``send_errors``
+   * - V2
+     - A discharge opening timed by gate delays depends on the corner.
+     - serious
+     - Open, as M3.
+     - rows ``psd_peak_50`` at slow
+   * - V3
+     - The closing edge's charge rivals the signal at 1 Gpps, so the dummies
+       must switch within about 2 ps of the switch.
+     - serious
+     - Open. The two-store driver with one last stage and a matched split
+       still left the dummy edge 15 to 36 ps late, and the margin was
+       -1.4 dB at tt.
+     - ``feedthrough``, row ``feedthrough_margin``
+   * - V4
+     - At slow, 50 Mpps and the highest V_C, the discharge switch has almost
+       no overdrive at the OUT peak.
+     - serious
+     - Open. The first lift scheme held the gate at VDD through the OUT
+       peak and gained nothing.
+     - rows ``psd_peak_50`` at slow
+   * - V5
+     - EN rises with CLK running, and HOLD ends long before the reference
+       has settled, so the first pulses go out weak.
+     - minor
+     - The datasheet requires CLK low, or DATA zero, for the reference's
+       settling time after EN.
+     - ``running_enable`` prints the first pulses against the settled ones

@@ -1,6 +1,6 @@
 # argpulsetrim datasheet
 
-argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-off keyed pulses in the 3.1 to 10.6 GHz band at 50 Mpps to 1 Gpps from one 1.2 V supply. A constant current charges a 4 pF capacitor for exactly one symbol period, so the pulse amplitude is proportional to the period and the PSD peak stays nearly flat over the pulse repetition rate without a loop. One 4-bit trim code, found on the production tester, sets the level.
+argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-off keyed pulses in the 3.1 to 10.6 GHz band at 50 Mpps to 1 Gpps from one 1.2 V supply. A constant current I_P charges a 4 pF capacitor for one symbol period, so the pulse amplitude is proportional to the period and the PSD peak stays nearly flat over the pulse repetition rate without a loop. One 4-bit trim code, found on the production tester, sets the level.
 
 ## Ports
 
@@ -14,47 +14,44 @@ argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-
 | RESET_N | input | CMOS | asynchronous reset, trim register to 8 |
 | TRIM_WE | input | CMOS | trim write strobe, loads TRIM_D on its rising edge |
 | TRIM_D[3:0] | input | CMOS | trim code |
-| ANT | output | about 0.2 Vpp at 50 Mpps | to the 50 ohm antenna |
+| ANT | output | about 0.25 Vpp at 50 Mpps | to the 50 ohm antenna |
 
 ## Operation
 
-DATA is registered on a rising CLK edge and passed to the driver by a latch that is transparent while CLK is low, so a bit is sent at the second rising edge after it is launched. At every rising edge the driver steers I_P away from the storage capacitor. For a one, the discharge switch joins the capacitor to the shaping filter for about 180 ps, and the dump switch then grounds the capacitor. For a zero, the capacitor is only dumped. About 0.4 ns after the edge (at the typical corner) the current returns to the capacitor for the next symbol.
+DATA is registered on a rising CLK edge and passed to the driver by a latch that is transparent while CLK is low, so a bit is sent at the second rising edge after it is launched. At every rising edge the driver steers I_P away from the storage capacitor. For a one, the discharge switch joins the capacitor to the shaping ladder for about 180 ps, and the dump switch then grounds the capacitor while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the capacitor is only dumped. About 0.4 ns after the edge (at the typical corner) the current returns to the capacitor for the next symbol.
 
-The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until the trim code has been written, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped if no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets the capacitor charge to the supply. Stop the clock with EN low, and keep CLK low for 300 ns after EN rises, so that the reference has settled before the first edge.
+The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until the trim code has been written, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped if no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets the capacitor charge to the supply. You must stop the clock with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. The `running_enable` bench shows what a clock that runs through the EN rise sends meanwhile.
 
-The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P (110 uA at code 8 at the typical corner). The trim resistor combines rhigh and rsil so that their temperature coefficients cancel.
+The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P (112 uA at code 8 at the typical corner). The trim resistor combines rhigh and rsil in every segment, so that their temperature coefficients cancel, and I_P moves by less than 1 % from -40 to 85 C at a fixed code. The reference starts from any code within 300 ns, with an overshoot under 1 %.
+
+The energy store and the reference form lmpc_core, which is drawn (about 113 x 160 um) and simulated from its extracted netlist. The driver, the ladder and the logic are simulated as schematics.
 
 ## Trim procedure
 
 1. Apply reset, then write code 8 (TRIM_WE with TRIM_D = 8). The register resets to 8, but transmission stays blocked until a write has happened.
 2. At 27 C and 1.2 V, raise EN, wait 300 ns, then send all ones at 50 Mpps.
 3. Measure the peak-to-peak antenna voltage over the pulses after the third (`Vpp8`).
-4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.250`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.250 V target in dB.
+4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.280`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.280 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in the host's nonvolatile memory. The host must write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
-The designed current ratios I_P(code)/I_P(8) run from 0.804 (code 0) to 1.278 (code 15), with steps of 0.22 to 0.34 dB of current (0.44 to 0.68 dB of PSD). The code is held at every supply and temperature.
+The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. The 0.280 V target puts the typical die near code 11 and the slow die on code 15.
 
 ## PSD measurement
 
-The PSD is computed from the antenna voltage of a transistor-level transient, not swept. `scripts/psd.py` estimates the averaged response to a one and to a zero by least squares from the known PRBS7 bits, using 16 symbols at 50 Mpps, 32 at 200 and 500 Mpps and 64 at 1 Gpps after the reference has settled. From their spectra it forms the one-sided OOK PSD with p = 0.5, as lines at multiples of the PRR plus the continuous part, sums both into 1 MHz bins and assumes a 0 dBi antenna, so the PSD is the EIRP density. The antenna load is a 150 fF pad, the kit's ESD diodes and 50 ohm.
+The PSD is computed from the antenna voltage of a transistor-level transient, not swept. `scripts/psd.py` estimates the averaged response to a one and to a zero by least squares from the known PRBS7 bits, using 16 symbols at 50 Mpps, 32 at 200 and 500 Mpps and 64 at 1 Gpps after the reference has settled. The symbols sent before the fitted window enter the fit as known history, because the trap rings for longer than a symbol at high rates. From the spectra of the responses it forms the one-sided OOK PSD with p = 0.5, as lines at multiples of the PRR plus the continuous part, sums both into 1 MHz bins and assumes a 0 dBi antenna, so the PSD is the EIRP density. The same code can fit one response pair for each of several stores fired in turn and then forms the PSD over their common frame. The antenna load is a 150 fF pad, the kit's ESD diodes and 50 ohm.
 
 ## Performance
 
-Every figure is taken after trim. The source column says whether it comes from the schematic, an extracted layout or the model. None comes from an extracted layout or the model yet.
+Every figure is taken after trim. The Source column says whether a figure comes from the schematic or from the extracted layout of lmpc_core, and each table names its run.
 
-| Figure | Condition | Value | Source, run |
-|---|---|---|---|
-| PSD peak, 3.1 to 10.6 GHz | tt, 50 / 200 / 500 / 1000 Mpps | -48.4 / -47.2 / -46.9 / -47.5 dBm/MHz | schematic, tx bench of `signoff run` |
-| PSD peak, 3.1 to 10.6 GHz | slow / fast, 1000 Mpps | -52.6 / -45.0 dBm/MHz | schematic, `signoff sim ... tx --corner slow` and `--corner fast` |
-| PSD peak, 3.1 to 10.6 GHz | slow / fast, 50 Mpps | -56.5 / -46.7 dBm/MHz (slow misses -54) | schematic, the same two runs |
-| Highest PSD, 0.96 to 1.61 GHz | tt, 50 / 1000 Mpps | -88.3 / -87.6 dBm/MHz | schematic, same run |
-| PSD peak sigma over mismatch | tt, 200 Mpps, 10 trimmed samples | 0.23 dB | schematic, tx200 bench of the same run |
-| Supply power | tt, 50 / 1000 Mpps | 0.229 / 1.35 mW | schematic, same run |
-| Trim code | tt / slow / fast | 10 / 15 / 2 | schematic, tt from `signoff run`, slow and fast from the two runs above |
-| Reference phase margin | tt / slow / fast, worst of codes 0, 8, 15 | 82.9 / 82.6 / 83.2 deg | schematic, reference_loop bench of the same run |
-| Reference settling to 1 % | tt / slow / fast, ramp, EN and code steps | 243 / 258 / 222 ns | schematic, reference_start bench of the same run |
-| First pulse after a 100 ns clock stop | tt / slow / fast, 1 Gpps, EN high | +0.09 / +0.02 / +0.02 dB | schematic, `signoff sim ... restart` |
+<!-- results transmitter begin: generated by scripts/results_table.py, do not edit -->
+<!-- results transmitter end -->
+
+The drawn core alone, from its extracted netlist:
+
+<!-- results core begin: generated by scripts/results_table.py, do not edit -->
+<!-- results core end -->
 
 ## Limitations
 
-The slow corner at 50 Mpps misses the -54 dBm/MHz floor, because the ss die needs more than the trim range and loses pulse energy at -40 C and 1.08 V. No figure comes from an extracted layout yet. At 1 Gpps the gate charge of the discharge switch is still comparable with the pulse (the feedthrough margin is under its 15 dB target), so the 1 Gpps PSD depends on the switch edges as well as on V_C.
+The slow corner at 50 Mpps sits at the -54 dBm/MHz floor. The ss die needs the top trim code, and its pulse still loses about 6 dB from 27 C and 1.2 V to -40 C and 1.08 V, because the driver's window timing and the switch's overdrive shape the pulse. At 1 Gpps the gate charge of the discharge switch is comparable with the pulse, so the feedthrough margin stays under its 15 dB target and the 1 Gpps PSD depends on the switch edges as well as on V_C. `signoff/pending` lists these with their figures.

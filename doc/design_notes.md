@@ -97,3 +97,17 @@ At ss and -40 C the operating point of the pulse chain did not converge with the
 ## Drawing the core
 
 The kit's PCells (library SG13_dev) load only under `klayout -zz -r`, not in the plain klayout Python module. The MOS PCells draw no gate contacts, so the script adds poly and a via_stack on GatPoly. ntap1 also draws nBuLay, so the n+ well strips are drawn by hand. Magic left each cap_cmim top plate unconnected while the TopMetal1 tab touched only the plate's 0.04 um overhang, and a 2 um overlap fixed it. KLayout's deck flags features off the 5 nm grid, so every coordinate is snapped. Single-via landing pads broke the 0.144 um^2 minimum metal area on Metal2 to Metal4 and got patches. An rhigh body under an rsil body needs 1.6 um between them (EXTB.b and EXTB.c). Every extra rsil piece adds end resistance in the extracted netlist, and with 25 um pieces code 15 at slow fell out of the start-up bench's 25 % window, so the pieces are at most 50 um long. The LVS check refuses the schematic's estimated wire-load capacitors as ideal elements, so the drawn blocks lost them.
+
+## Two stores in turns: the step pulse is too weak (open)
+
+The plan fired each store by closing its discharge switch at the rising edge and holding it closed until the falling edge, so that the pulse is a voltage step of V_C into the ladder rather than the return-to-zero doublet of the single store. Two drivers were built for it, and the ladder was retuned for the step (passband moved down to about 3.3 GHz, trap at 1.52 GHz). The tx bench was then run at the three corners with the retuned ladder and the second driver (extracted core, 56 um discharge switch). Trimmed with the single store's tester target, the PSD peaks were:
+
+| corner | trim code | 50 Mpps | 200 Mpps | 1000 Mpps |
+|---|---|---|---|---|
+| tt | 13 | -53.2 dBm/MHz | -48.6 dBm/MHz | not run |
+| slow | 15 | -60.3 dBm/MHz | | -55.7 dBm/MHz |
+| fast | 11 | -50.2 dBm/MHz | | -45.8 dBm/MHz |
+
+The step carries less in-band energy than the doublet at the same V_C, because its spectrum falls as 1/f and the closing edge of the switch (49 ps 10 to 90 % at tt, 63 ps at slow) costs another 3 to 6 dB between 3 and 10 GHz. A linear model of store, switch and ladder gives at most -51 dBm/MHz at V_C = 0.55 V with the 56 um switch and -48.8 dBm/MHz with 112 um, for an ideal step. At 50 Mpps the pulse is a further 4.6 dB weaker than at 200 Mpps for the same code, because V_C of 0.83 V leaves the unbootstrapped switch too little overdrive. The slow die is 7 dB under the typical one at the same I_P. The drivers also missed their own rows: the first drew 2.3 mW at 1 Gpps and its timing did not fit at slow; the second drew 1.6 mW (1.2 to 2.2 mW over corners), its stores started their precharge up to +2.7 mV (slow, after a zero) and -1.8 mV (fast) off zero, and their precharge lasted 0.93 to 0.99 of the symbol, because the steering moved about 300 ps after the store had already fired.
+
+Because these figures miss rows that the single store meets (psd_peak_1000 at slow, the start rows, and power at 1 Gpps within 2 mW with little margin), the release keeps the single store with its return-to-zero pulse, and the two-store circuits stay in the history of the repository. A two-store design needs a bootstrapped switch gate, a closing edge near 20 ps at slow, and a pulse shape with more in-band energy than a step (a doublet formed by the passive network rather than by a driver delay), before it can replace the single store.

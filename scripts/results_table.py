@@ -38,15 +38,15 @@ def read_values(path):
     return table
 
 
-def render(table, rows, run):
+def render(table, rows, run, corners=CORNERS):
     """Return a markdown table of the named rows, one column a corner."""
-    lines = ["| Figure | Limit | tt | slow | fast | Unit | Source |", "|---|---|---|---|---|---|---|"]
+    lines = [f"| Figure | Limit | {' | '.join(corners)} | Unit | Source |", "|---" * (len(corners) + 4) + "|"]
     for row, label, limit in rows:
         if row not in table:
             raise ValueError(f"row {row} is not in the run")
         cells = table[row]
         values = []
-        for corner in CORNERS:
+        for corner in corners:
             found = [entry for where, entry in cells.items() if where == corner or where.startswith(corner + " ")]
             values.append(" / ".join(f"{entry[0]:.4g}" for entry in found) if found else "not run")
         unit = next(iter(cells.values()))[1]
@@ -78,16 +78,20 @@ def parse_rows(specs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a results table from spec/values.csv into a document")
-    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("values", nargs="+", help="spec/values.csv of one or more signoff runs")
     parser.add_argument("document", help="markdown file holding the results block")
     parser.add_argument("--name", required=True, help="name of the results block")
     parser.add_argument("--run", required=True, help="the run that made the figures")
     parser.add_argument("--row", action="append", required=True, help="NAME|LABEL|LIMIT, in table order")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corner columns, comma-separated")
     args = parser.parse_args(argv)
 
     try:
-        table = read_values(args.values)
-        body = render(table, parse_rows(args.row), args.run)
+        table = {}
+        for path in args.values:
+            for row, cells in read_values(path).items():
+                table.setdefault(row, {}).update(cells)
+        body = render(table, parse_rows(args.row), args.run, args.corners.split(","))
         with open(args.document) as stream:
             text = stream.read()
         text = replace_block(text, args.name, body)

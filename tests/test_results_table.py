@@ -64,3 +64,18 @@ def test_read_values_keeps_every_corner():
     print(table)
     assert table["psd_peak_50"]["slow"] == (-50.5, "dBm/MHz", "schematic")
     assert table["psd_peak_50"]["fast"][2] == "extracted layout"
+
+
+def test_two_runs_and_named_corners(tmp_path):
+    second = tmp_path / "second.csv"
+    second.write_text("row,where,value,unit,netlist\npower_1000,hot_low,1.52,mW,configured\n")
+    document = tmp_path / "doc.md"
+    document.write_text(BLOCK)
+    arguments = [sys.executable, str(SCRIPT), str(CASES / "values_good.csv"), str(second), str(document),
+                 "--name", "main", "--run", "two runs", "--corners", "tt,hot_low", "--row", ROWS[1]]
+    result = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+    text = document.read_text()
+    print(text)
+    assert result.returncode == 0
+    assert "| Figure | Limit | tt | hot_low | Unit | Source |" in text
+    assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | 1.52 | mW | schematic |" in text

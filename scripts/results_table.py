@@ -38,7 +38,7 @@ def read_values(path):
     return table
 
 
-def render(table, rows, run, corners=CORNERS):
+def render(table, rows, run, corners=CORNERS, note="Every figure is taken after trim."):
     """Return a markdown table of the named rows, one column a corner."""
     lines = [f"| Figure | Limit | {' | '.join(corners)} | Unit | Source |", "|---" * (len(corners) + 4) + "|"]
     for row, label, limit in rows:
@@ -53,7 +53,7 @@ def render(table, rows, run, corners=CORNERS):
         sources = sorted({entry[2] for entry in cells.values()})
         lines.append(f"| {label} | {limit} | {' | '.join(values)} | {unit} | {', '.join(sources)} |")
     lines.append("")
-    lines.append(f"Run: {run}. Every figure is taken after trim.")
+    lines.append(f"Run: {run}. {note}")
     return "\n".join(lines)
 
 
@@ -84,6 +84,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the figures")
     parser.add_argument("--row", action="append", required=True, help="NAME|LABEL|LIMIT, in table order")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corner columns, comma-separated")
+    parser.add_argument("--note", default="Every figure is taken after trim.", help="sentence after the run")
     args = parser.parse_args(argv)
 
     try:
@@ -91,7 +92,7 @@ def main(argv=None):
         for path in args.values:
             for row, cells in read_values(path).items():
                 table.setdefault(row, {}).update(cells)
-        body = render(table, parse_rows(args.row), args.run, args.corners.split(","))
+        body = render(table, parse_rows(args.row), args.run, args.corners.split(","), args.note)
         with open(args.document) as stream:
             text = stream.read()
         text = replace_block(text, args.name, body)

@@ -14,7 +14,7 @@ argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-
 | RESET_N | input | CMOS | asynchronous reset, trim register to 8 |
 | TRIM_WE | input | CMOS | trim write strobe, loads TRIM_D on its rising edge |
 | TRIM_D[3:0] | input | CMOS | trim code |
-| ANT | output | about 0.25 Vpp at 50 Mpps | to the 50 ohm antenna |
+| ANT | output | about 0.3 Vpp at 50 Mpps | to the 50 ohm antenna |
 
 ## Operation
 

@@ -47,7 +47,7 @@ def render(table, rows, run, corners=CORNERS, note="Every figure is taken after 
         cells = table[row]
         values = []
         for corner in corners:
-            found = [entry for where, entry in cells.items() if where == corner or where.startswith(corner + " ")]
+            found = [entry for where, entry in cells.items() if re.match(re.escape(corner) + r"(\b|$)", where)]
             values.append(" / ".join(f"{entry[0]:.4g}" for entry in found) if found else "not run")
         unit = next(iter(cells.values()))[1]
         sources = sorted({entry[2] for entry in cells.values()})

@@ -54,9 +54,8 @@ crossings: deps logic
 VALUES ?= build/signoff/argpulsetrim/spec/values.csv
 RUN ?= signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone
 RESULT_ROWS := \
-	--row "psd_tt_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz" \
-	--row "psd_tt_200|PSD peak in 3.1 to 10.6 GHz, 200 Mpps|-54 to -41.3 dBm/MHz" \
-	--row "psd_tt_500|PSD peak in 3.1 to 10.6 GHz, 500 Mpps|-54 to -41.3 dBm/MHz" \
+	--row "psd_tt_200|PSD peak in 3.1 to 10.6 GHz, 200 Mpps (typical corner only)|-54 to -41.3 dBm/MHz" \
+	--row "psd_tt_500|PSD peak in 3.1 to 10.6 GHz, 500 Mpps (typical corner only)|-54 to -41.3 dBm/MHz" \
 	--row "psd_peak_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz" \
 	--row "psd_peak_1000|PSD peak in 3.1 to 10.6 GHz, 1000 Mpps|-54 to -41.3 dBm/MHz" \
 	--row "gps_psd_50|Highest PSD in 0.96 to 1.61 GHz, 50 Mpps|at most -75.3 dBm/MHz" \
@@ -70,13 +69,14 @@ RESULT_ROWS := \
 	--row "trim_span|Trim span|at least 9 dB" \
 	--row "trim_step|Largest trim step|at most 1 dB" \
 	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB"
+NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
 CORE_VALUES ?= build/signoff/lmpc_core/spec/values.csv
 CORE_RUN ?= signoff run signoff/lmpc_core.toml in .ci/run on a clean clone
 .PHONY: docs
 docs:
-	$(PYTHON) scripts/results_table.py $(VALUES) README.md --name transmitter --run "$(RUN)" $(RESULT_ROWS)
-	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name transmitter --run "$(RUN)" $(RESULT_ROWS)
-	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" \
+	$(PYTHON) scripts/results_table.py $(VALUES) README.md --name transmitter --run "$(RUN)" --note "$(NOTE)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name transmitter --run "$(RUN)" --note "$(NOTE)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" --note "The core runs at fixed trim codes 8, 0 and 15." \
 	    --row "core_startup|Core start-up to 1 %, extracted|at most 300 ns"
 
 clean:

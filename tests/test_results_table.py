@@ -33,7 +33,7 @@ def test_table_from_values(tmp_path):
     print(text)
     assert result.returncode == 0
     assert "| PSD peak, 50 Mpps | -54 to -41.3 | -47.21 | -50.5 | -44.1 | dBm/MHz | extracted layout, schematic |" in text
-    assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | not run | not run | mW | schematic |" in text
+    assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | n/a | n/a | mW | schematic |" in text
     assert "old" not in text and text.startswith("intro\n") and text.endswith("after\n")
 
     # Write twice and get the same document

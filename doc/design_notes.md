@@ -58,7 +58,7 @@ The trim run and the measurement run of one mismatch sample share one ngspice se
 
 ## Run time
 
-With the extracted core and the history-aware fit, one tx run at 1 Gpps (92 clocked symbols after a 450 ns start-up) took 195 s of CPU time at tt (19,301 time points) and 259 s at slow, and a whole tx bench at tt (trim run and four rates) about 11 minutes. The first cut's 1 Gpps run had taken 213 s with 77 symbols. The whole `.ci/run` time is given below the table of the last section.
+With the extracted core and the history-aware fit, one tx run at 1 Gpps (92 clocked symbols after a 450 ns start-up) took 195 s of CPU time at tt (19,301 time points) and 259 s at slow, and a whole tx bench at tt (trim run and four rates) about 11 minutes. The first cut's 1 Gpps run had taken 213 s with 77 symbols. The whole `.ci/run` on a clean clone with an empty HOME took 14.6 minutes of wall time on 8 cores (95 CPU-minutes).
 
 ## Tool traps
 
@@ -111,6 +111,10 @@ The plan fired each store by closing its discharge switch at the rising edge and
 The step carries less in-band energy than the doublet at the same V_C, because its spectrum falls as 1/f and the closing edge of the switch (49 ps 10 to 90 % at tt, 63 ps at slow) costs another 3 to 6 dB between 3 and 10 GHz. A linear model of store, switch and ladder gives at most -51 dBm/MHz at V_C = 0.55 V with the 56 um switch and -48.8 dBm/MHz with 112 um, for an ideal step. At 50 Mpps the pulse is a further 4.6 dB weaker than at 200 Mpps for the same code, because V_C of 0.83 V leaves the unbootstrapped switch too little overdrive. The slow die is 7 dB under the typical one at the same I_P. The drivers also missed their own rows: the first drew 2.3 mW at 1 Gpps and its timing did not fit at slow; the second drew 1.6 mW (1.2 to 2.2 mW over corners), its stores started their precharge up to +2.7 mV (slow, after a zero) and -1.8 mV (fast) off zero, and their precharge lasted 0.93 to 0.99 of the symbol, because the steering moved about 300 ps after the store had already fired.
 
 Because these figures miss rows that the single store meets (psd_peak_1000 at slow, the start rows, and power at 1 Gpps within 2 mW with little margin), the release keeps the single store with its return-to-zero pulse, and the two-store circuits stay in the history of the repository. A two-store design needs a bootstrapped switch gate, a closing edge near 20 ps at slow, and a pulse shape with more in-band energy than a step (a doublet formed by the passive network rather than by a driver delay), before it can replace the single store.
+
+## Planted store fault after the core was drawn
+
+The first planted fault removed the dump dummy from the store's schematic. Once lmpc_core was simulated from its layout, that patch no longer changed the simulated circuit, and the pulse bench's probe of the store node failed under it, so CI reported the fault as not caught. The fault now sits in the driver, whose last DUMP_B stage takes its input one inverter early, so the dummy switches in phase with the dump switch. The pulse bench then reads -13.5 mV (tt), -8.1 mV (slow) and -18.3 mV (fast) at the start of a precharge, and the fault is caught by the row start_after_zero.
 
 ## Crossings of the ranges
 

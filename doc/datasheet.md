@@ -20,11 +20,11 @@ argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-
 
 DATA is registered on a rising CLK edge and passed to the driver by a latch that is transparent while CLK is low, so a bit is sent at the second rising edge after it is launched. At every rising edge the driver steers I_P away from the storage capacitor. For a one, the discharge switch joins the capacitor to the shaping ladder for about 180 ps, and the dump switch then grounds the capacitor while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the capacitor is only dumped. About 0.4 ns after the edge (at the typical corner) the current returns to the capacitor for the next symbol.
 
-The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until the trim code has been written, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped if no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets the capacitor charge to the supply. You must stop the clock with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. The `running_enable` bench shows what a clock that runs through the EN rise sends meanwhile.
+The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until the trim code has been written, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped if no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets the capacitor charge to the supply. You must stop the clock with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. The `running_enable` bench shows what a clock that runs through the EN rise sends meanwhile. In its run at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8), the first pulse left 10 ns after EN at -14 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
-The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P (112 uA at code 8 at the typical corner). The trim resistor combines rhigh and rsil in every segment, so that their temperature coefficients cancel, and I_P moves by less than 1 % from -40 to 85 C at a fixed code. The reference starts from any code within 300 ns, with an overshoot under 1 %.
+The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P (112 uA at code 8 at the typical corner, schematic, reference_codes bench of `make trim-table`). The trim resistor combines rhigh and rsil in every segment, so that their temperature coefficients cancel. A hand run of the reference schematic at tt process and 1.2 V moved I_P by at most -0.86 % from 27 C to -40 C and 85 C at codes 0, 8 and 15. The reference starts from any code within 300 ns, with an overshoot under 1 % (reference_start bench, results below).
 
-The energy store and the reference form lmpc_core, which is drawn (about 113 x 160 um) and simulated from its extracted netlist. The driver, the ladder and the logic are simulated as schematics.
+The energy store and the reference form lmpc_core, which is drawn (113 x 160 um, `make layout`) and simulated from its extracted netlist. The driver, the ladder and the logic are simulated as schematics.
 
 ## Trim procedure
 

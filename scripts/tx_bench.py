@@ -195,7 +195,7 @@ def measure(vectors, period, count, vdd):
 
 
 def reference_settle(vectors):
-    """Settling of the supply current while HOLD keeps the stores dumped and I_P in the away path."""
+    """Settling of the supply current while HOLD keeps the store dumped and I_P in the away path."""
     t = vectors["time"]
     current = -vectors["i(vsup)"]
     window = (t >= EN_RISE) & (t < CLOCK_START - 1e-9)

@@ -57,15 +57,16 @@ def read_currents(log):
     return currents
 
 
+def list_lines(values, digits):
+    """Return the lines of a Python list literal, eight values a line."""
+    return [f"    {', '.join(f'{value:.{digits}f}' for value in values[start:start + 8])},\n"
+            for start in range(0, len(values), 8)]
+
+
 def render(currents):
     ratios = [round(value / currents[8], 4) for value in currents]
-    lines = [HEADER, "# I_P(code) at tt in uA\n", "CURRENT_UA = [\n"]
-    for start in range(0, CODES, 8):
-        lines.append("    " + ", ".join(f"{value:.3f}" for value in currents[start:start + 8]) + ",\n")
-    lines += ["]\n\n", "# I_P(code)/I_P(8)\n", "CODE_RATIO = [\n"]
-    for start in range(0, CODES, 8):
-        lines.append("    " + ", ".join(f"{value:.4f}" for value in ratios[start:start + 8]) + ",\n")
-    lines.append("]\n")
+    lines = [HEADER, "# I_P(code) at tt in uA\n", "CURRENT_UA = [\n", *list_lines(currents, 3)]
+    lines += ["]\n\n", "# I_P(code)/I_P(8)\n", "CODE_RATIO = [\n", *list_lines(ratios, 4), "]\n"]
     return "".join(lines)
 
 

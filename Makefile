@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/argpulsetrim.toml
 CORNER ?= tt
 
-.PHONY: all deps logic tx test signoff clean
+.PHONY: all deps logic tx test signoff flow clean
 
 all: tx
 
@@ -27,6 +27,10 @@ test: deps logic
 
 signoff: deps logic layout
 	signoff run $(CONFIG)
+
+# Place and route the control logic with the kit's OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # Regenerate the trim ratios from the tt code sweep
 .PHONY: trim-table
@@ -79,5 +83,17 @@ docs:
 	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" --note "The core runs at fixed trim codes 8, 0 and 15." \
 	    --row "core_startup|Core start-up to 1 %, extracted|at most 300 ns"
 
+# Draw the datasheet plots from a run's folder
+RUN_DIR ?= build/signoff/argpulsetrim/spec
+.PHONY: plots
+plots: deps
+	$(PYTHON) scripts/plot_datasheet.py $(RUN_DIR)
+
 clean:
 	rm -rf build
+
+# Refresh the logic bench's model parameters from a model run at tt
+MODEL_RUN ?= build/signoff/argpulsetrim/spec/model/tt
+.PHONY: model-params
+model-params:
+	cp $(MODEL_RUN)/model_params.txt tests/cases/model_params_tt.txt

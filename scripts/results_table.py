@@ -41,7 +41,7 @@ def read_values(path):
 def render(table, rows, run, corners=CORNERS, note="Every figure is taken after trim."):
     """Return a markdown table of the named rows, one column a corner."""
     lines = [f"| Figure | Limit | {' | '.join(corners)} | Unit | Source |", "|---" * (len(corners) + 4) + "|"]
-    for row, label, limit in rows:
+    for row, label, limit, *source in rows:
         if row not in table:
             raise ValueError(f"row {row} is not in the run")
         cells = table[row]
@@ -50,7 +50,7 @@ def render(table, rows, run, corners=CORNERS, note="Every figure is taken after 
             found = [entry for where, entry in cells.items() if re.match(re.escape(corner) + r"(\b|$)", where)]
             values.append(" / ".join(f"{entry[0]:.4g}" for entry in found) if found else "n/a")
         unit = next(iter(cells.values()))[1]
-        sources = sorted({entry[2] for entry in cells.values()})
+        sources = source or sorted({entry[2] for entry in cells.values()})
         lines.append(f"| {label} | {limit} | {' | '.join(values)} | {unit} | {', '.join(sources)} |")
     lines.append("")
     lines.append(f"Run: {run}. {note}")
@@ -70,8 +70,8 @@ def parse_rows(specs):
     rows = []
     for spec in specs:
         parts = spec.split("|")
-        if len(parts) != 3 or not all(part.strip() for part in parts):
-            raise ValueError(f"row spec '{spec}' must read NAME|LABEL|LIMIT")
+        if len(parts) not in (3, 4) or not all(part.strip() for part in parts):
+            raise ValueError(f"row spec '{spec}' must read NAME|LABEL|LIMIT or NAME|LABEL|LIMIT|SOURCE")
         rows.append(tuple(part.strip() for part in parts))
     return rows
 
@@ -82,7 +82,8 @@ def main(argv=None):
     parser.add_argument("document", help="markdown file holding the results block")
     parser.add_argument("--name", required=True, help="name of the results block")
     parser.add_argument("--run", required=True, help="the run that made the figures")
-    parser.add_argument("--row", action="append", required=True, help="NAME|LABEL|LIMIT, in table order")
+    parser.add_argument("--row", action="append", required=True,
+                        help="NAME|LABEL|LIMIT, in table order, with |SOURCE to name the source yourself")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corner columns, comma-separated")
     parser.add_argument("--note", default="Every figure is taken after trim.", help="sentence after the run")
     args = parser.parse_args(argv)

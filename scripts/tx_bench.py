@@ -107,11 +107,11 @@ def crossings(t, v, level, rising=True):
 
 
 class Bench:
-    def __init__(self, folder):
+    def __init__(self, folder, spice=None):
         self.folder = folder
         path = os.path.join(folder, "tx.sp")
         deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        self.spice = Session(os.path.join(folder, "ngspice.log"))
+        self.spice = spice or Session(os.path.join(folder, "ngspice.log"))
         self.spice.load(path)
 
     def run(self, period, count, ones, code, vdd, temp, start=CLOCK_START):
@@ -191,7 +191,7 @@ def measure(vectors, period, count, vdd):
     return {"psd_peak": peak, "psd_peak_ghz": peak_hz / 1e9, "gps_psd": gps, "power": current * vdd * 1e3,
             "errors": errors, "send_margin_ps": min(margins) * 1e12, "mirror_headroom_mv": headroom.min() * 1e3,
             "store_imbalance_db": 10 * np.log10(energies.max() / energies.min()),
-            "pulse_energy_fj": energies.mean() * 1e15}
+            "pulse_energy_fj": energies.mean() * 1e15, "freqs_hz": freqs, "psd_dbm": density}
 
 
 def reference_settle(vectors):
@@ -274,6 +274,7 @@ def main(argv=None):
                 drift = (final / trim_current / trim.CODE_RATIO[code] - 1) * 100
                 print(f"hold_ratio_error_pct = {drift:.3g}")
             figures = measure(vectors, period, count, vdd)
+            np.savez(os.path.join(folder, f"psd_{rate}.npz"), freqs_hz=figures["freqs_hz"], psd_dbm=figures["psd_dbm"])
             errors += figures["errors"]
             print(f"psd_peak_{rate}_dbm = {figures['psd_peak']:.4f}")
             print(f"psd_peak_{rate}_ghz = {figures['psd_peak_ghz']:.4f}")

@@ -79,3 +79,13 @@ def test_two_runs_and_named_corners(tmp_path):
     assert result.returncode == 0
     assert "| Figure | Limit | tt | hot_low | Unit | Source |" in text
     assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | 1.52 | mW | schematic |" in text
+
+
+def test_named_source_replaces_the_netlist(tmp_path):
+    document = tmp_path / "doc.md"
+    document.write_text(BLOCK)
+    result = run_cli(CASES / "values_good.csv", document, [ROWS[1] + "|model against schematic"])
+    text = document.read_text()
+    print(text)
+    assert result.returncode == 0
+    assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | n/a | n/a | mW | model against schematic |" in text

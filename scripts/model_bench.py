@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Model bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import psd  # noqa: E402
+import trim  # noqa: E402
+import tx_bench  # noqa: E402
+from spice_session import Session, SpiceError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "model", "argpulsetrim_model.sv")
+SWEEP = os.path.join(ROOT, "model", "model_sweep.sv")
+
+# Spectrum grid of the parameter file (Hz)
+GRID = (0.25e9, 10e6, 1176)
+# Response window after the firing edge, past the trap's ringing (s)
+WINDOW = 20e-9
+STEP = 1e-12
+# Single-pulse runs: the one follows LEAD zeros, TAIL symbols are kept after it
+SINGLE = {50: {"lead": 3, "tail": 2}, 1000: {"lead": 4, "tail": 21}}
+HOLD_END = 300e-9
+CLOCK_START = 310e-9
+PRR_COUNT = 24
+# Stopped-clock guard of the driver at tt
+T_GUARD = 43e-9
+
+WIRES = [("send", 5), ("hold", 5), ("ref_en", 5), ("trim3", 3), ("trim2", 3), ("trim1", 3), ("trim0", 3),
+         ("pre", 8), ("pre_b", 8), ("dis", 15), ("dis_b", 15), ("dump", 15), ("dump_b", 15), ("out", 20)]
+
+
+def code_deck(path, header):
+    """The reference alone, its current taken by the store's away switch."""
+    lines = [
+        "* precharge reference code sweep",
+        f".include {header}",
+        f".include {ROOT}/cells/precharge_reference.spice",
+        ".options method=gear reltol=1e-4",
+        ".param vsup=1.2 code=8",
+        "vsup vdd 0 {vsup}",
+        "vvref vref_source 0 0.2",
+        "rvref vref_source vref 10k",
+        "ven ref_en 0 {vsup}",
+    ]
+    for bit in range(4):
+        lines.append(f"vtrim{bit} trim{bit} 0 {{vsup*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
+    lines += [
+        "xref vdd 0 vref ref_en trim3 trim2 trim1 trim0 ip precharge_reference",
+        "xsteer dummy 0 ip vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
+        "vdummy dummy 0 0",
+        ".end",
+    ]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def block_deck(path, header, netlist):
+    """Driver, core and ladder with SEND high for one symbol; ipon=0 keeps the reference off."""
+    lines = [
+        "* argpulsetrim single pulse",
+        f".include {header}",
+        f".include {netlist}",
+        ".options method=gear reltol=1e-4",
+        f".param tb=20n vsup=1.2 ipon=1 lead=3 tstart={CLOCK_START} code3=1 code2=0 code1=0 code0=0",
+        "vsup supply 0 pwl(0 0 20n {vsup})",
+        "rsup supply vdd 0.2",
+        "vvref vref_source 0 0.2",
+        "rvref vref_source vref 10k",
+        "ven en_s 0 pwl(0 0 30n 0 30.05n {vsup*ipon})",
+        "ren en_s ref_en 50",
+    ]
+    for bit in range(4):
+        lines += [f"vtd{bit} td{bit}_s 0 {{vsup*code{bit}}}", f"rtd{bit} td{bit}_s trim{bit} 50"]
+    lines += [
+        f"vhold hold_s 0 pwl(0 {{vsup}} {HOLD_END * 1e9:g}n {{vsup}} {HOLD_END * 1e9 + 0.05:g}n 0)",
+        "rhold hold_s hold 50",
+        "vclk clk_s 0 pulse(0 {vsup} {tstart} 50p 50p {tb/2-50p} {tb})",
+        "rclk clk_s clk 50",
+        "vsend send_s 0 pwl(0 0 {tstart+(lead-0.5)*tb} 0 {tstart+(lead-0.5)*tb+50p} {vsup}"
+        " {tstart+(lead+0.5)*tb} {vsup} {tstart+(lead+0.5)*tb+50p} 0)",
+        "rsend send_s send 50",
+        "xdriver clk send hold vdd 0 pre pre_b dis dis_b dump dump_b pulse_driver",
+        "xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out pre pre_b dis dis_b dump dump_b lmpc_core",
+        "xfilter out ant 0 shaping_filter",
+    ]
+    # Load the nets between the blocks as the macro does
+    for index, (net, femto) in enumerate(WIRES, 1):
+        lines.append(f"xw{index} {net} 0 cparasitic c={femto}f")
+    lines += [
+        "cpad ant 0 150f",
+        "xesdp vdd ant 0 diodevdd_2kv",
+        "xesdn vdd ant 0 diodevss_2kv",
+        "rant ant 0 50",
+        ".end",
+    ]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+def set_corner(spice, params, temp):
+    """Apply parameters, reset and set the temperature, which reset would restore."""
+    for name, value in params.items():
+        spice.command(f"alterparam {name}={value:.12g}")
+    spice.command("reset")
+    spice.command(f"option temp={temp:g}")
+
+
+def check_temperature(said, temp):
+    ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
+    if not ran or abs(ran[-1] - temp) > 0.01:
+        raise SpiceError(f"the run was at {ran} C, not {temp:g} C")
+
+
+def code_sweep(spice, folder, vdd, temp):
+    """I_P for every code at the corner's supply and temperature."""
+    path = os.path.join(folder, "codes.sp")
+    code_deck(path, os.environ["SIGNOFF_HEADER"])
+    spice.load(path)
+    currents = []
+    for code in range(16):
+        set_corner(spice, {"vsup": vdd, "code": code}, temp)
+        check_temperature(spice.command("op"), temp)
+        currents.append(abs(float(spice.vector("i(vdummy)")[0])))
+    currents = np.array(currents)
+    if not np.all(np.diff(currents) > 0):
+        raise SpiceError(f"I_P does not rise with the code: {np.round(currents * 1e6, 2)} uA")
+    print(f"model: I_P {currents[0] * 1e6:.1f} to {currents[-1] * 1e6:.1f} uA over the codes", flush=True)
+    return currents
+
+
+def store_node():
+    """The store's net: flattened by the extraction, hierarchical in the schematic."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as stream:
+        drawn = "xstore_cs" in stream.read()
+    return "v(xcore.xstore_cs)" if drawn else "v(xcore.xstore.cs)"
+
+
+def single_pulse(spice, rate, code, ipon, vdd, temp):
+    """One run of the blocks; returns (t, v(ant), v(cs), firing edge, edge before it)."""
+    period = 1e-6 / rate
+    lead, tail = SINGLE[rate]["lead"], SINGLE[rate]["tail"]
+    bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
+    set_corner(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, **bits}, temp)
+    store = store_node()
+    spice.command(f"save v(ant) v(clk) {store}")
+    stop = CLOCK_START + (lead + tail) * period
+    started = time.process_time()
+    said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {min(period / 10, 50e-12):.4g}")
+    check_temperature(said, temp)
+    t = spice.vector("time")
+    clock = tx_bench.crossings(t, spice.vector("v(clk)"), vdd / 2)
+    if len(clock) < lead + 1:
+        raise SpiceError(f"only {len(clock)} clock edges in the single-pulse run")
+    print(f"model: single pulse at {rate} Mpps, I_P {'on' if ipon else 'off'}: {len(t)} points in "
+          f"{time.process_time() - started:.0f} s", flush=True)
+    return t, spice.vector("v(ant)"), spice.vector(store), clock[lead], clock[lead - 1]
+
+
+def window_spectrum(t, v, start):
+    """Spectrum (V s) on the grid of the response in [start, start + WINDOW)."""
+    _, samples = psd.resample(t, v, STEP, start=start, stop=start + WINDOW - STEP / 2)
+    return psd.spectrum(samples, STEP, GRID[0], GRID[1], GRID[2])
+
+
+def store_peak(t, cs, edge):
+    """Store voltage when the discharge switch closes, the highest point around the edge."""
+    near = (t >= edge - 0.4e-9) & (t <= edge + 0.3e-9)
+    return float(cs[near].max())
+
+
+def block_runs(spice, folder, code, vdd, temp):
+    """Single pulses at 50 and 1000 Mpps with I_P on and off."""
+    path = os.path.join(folder, "single.sp")
+    block_deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    spice.load(path)
+    found = {}
+    for rate in SINGLE:
+        on = single_pulse(spice, rate, code, 1, vdd, temp)
+        off = single_pulse(spice, rate, code, 0, vdd, temp)
+        v_c = store_peak(on[0], on[2], on[3])
+        if not v_c > 0.005:
+            raise SpiceError(f"the store reached only {v_c * 1e3:.2f} mV at {rate} Mpps")
+        response = (window_spectrum(on[0], on[1], on[3]) - window_spectrum(off[0], off[1], off[3])) / v_c
+        found[rate] = {"v_c": v_c, "h": response, "off": off}
+
+        # Peak-to-peak of the part that V_C adds, per volt
+        _, with_current = psd.resample(on[0], on[1], STEP, start=on[3], stop=on[3] + WINDOW - STEP / 2)
+        _, without = psd.resample(off[0], off[1], STEP, start=off[3], stop=off[3] + WINDOW - STEP / 2)
+        size = min(len(with_current), len(without))
+        swing = np.ptp(with_current[:size] - without[:size]) / v_c
+        print(f"model: {rate} Mpps, V_C {v_c * 1e3:.2f} mV, {swing:.3f} Vpp per volt", flush=True)
+        print(f"vpp_per_volt_{rate} = {swing:.5g}")
+
+    # Take the fixed pulses of a one and a zero from the 50 Mpps run without I_P
+    t, ant, _, edge, before = found[50]["off"]
+    fixed_one = window_spectrum(t, ant, edge)
+    fixed_zero = window_spectrum(t, ant, before)
+    return found, fixed_one, fixed_zero
+
+
+def write_parameters(path, corner, currents, found, fixed_one, fixed_zero, settle):
+    """Parameter file of the model: C_S and the window from the two store voltages."""
+    high, low = found[50], found[1000]
+    period_high, period_low = 1 / 50e6, 1 / 1000e6
+    current = currents[found["code"]]
+
+    # V_C = I_P (T_b - t_window) / C_S at both rates
+    c_s = current * (period_high - period_low) / (high["v_c"] - low["v_c"])
+    t_window = period_high - high["v_c"] * c_s / current
+    lines = [f"# argpulsetrim model parameters at {corner}, written by scripts/model_bench.py",
+             f"c_s {c_s:.6g}", f"t_window {t_window:.6g}", f"t_settle {settle:.6g}", f"t_guard {T_GUARD:.6g}",
+             f"v_high {high['v_c']:.6g}", f"v_low {low['v_c']:.6g}"]
+    lines += [f"i_p {code} {value:.6g}" for code, value in enumerate(currents)]
+    lines.append(f"grid {GRID[0]:.6g} {GRID[1]:.6g}")
+    for k in range(GRID[2]):
+        values = (high["h"][k], low["h"][k], fixed_one[k], fixed_zero[k])
+        lines.append("g " + " ".join(f"{value.real:.5e} {value.imag:.5e}" for value in values))
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    print(f"model: C_S {c_s * 1e12:.3f} pF, window {t_window * 1e12:.0f} ps, wrote {path}", flush=True)
+    print(f"c_s_pf = {c_s * 1e12:.5g}")
+    print(f"t_window_ps = {t_window * 1e12:.5g}")
+    return c_s, t_window
+
+
+def run_model(folder, params, code):
+    """PSD peak of the model against PRR, from Icarus."""
+    binary = os.path.join(folder, "model_sweep.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, MODEL, SWEEP], check=True)
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={params}", f"+code={code}", f"+count={PRR_COUNT}"],
+                            capture_output=True, text=True, check=True)
+    pattern = re.compile(r"^model: prr_mpps (\S+) code (\d+) v_c_mv (\S+) psd_peak_dbm (\S+)$")
+    rows = []
+    for line in result.stdout.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            rows.append((float(match[1]), float(match[3]), float(match[4])))
+    if len(rows) != PRR_COUNT + 1 or not all(math.isfinite(value) for row in rows for value in row):
+        raise SpiceError(f"the model printed {len(rows)} of {PRR_COUNT + 1} PRRs:\n{result.stdout[-2000:]}")
+    return rows
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    try:
+        spice = Session(os.path.join(folder, "ngspice.log"))
+        currents = code_sweep(spice, folder, vdd, temp)
+
+        # Trim as the tester does, then run the transistors at 200 Mpps
+        bench = tx_bench.Bench(folder, spice)
+        vpp8, _ = tx_bench.tester_figure(bench)
+        code = trim.code_for(vpp8, tx_bench.V_TARGET)
+        print(f"model: tester figure {vpp8 * 1e3:.1f} mVpp at code 8 gives code {code}", flush=True)
+        print(f"trim_code = {code}")
+        period = 1 / 200e6
+        vectors = bench.run(period, tx_bench.symbols_needed(200), 0, code, vdd, temp)
+        settle = tx_bench.reference_settle(vectors)[0] * 1e-9
+        transistors = tx_bench.measure(vectors, period, tx_bench.SYMBOLS[200], vdd)["psd_peak"]
+        print(f"transistor_psd_200_dbm = {transistors:.4f}")
+
+        # Take the model's parameters from the blocks at the corner
+        found, fixed_one, fixed_zero = block_runs(spice, folder, code, vdd, temp)
+        found["code"] = code
+        params = os.path.join(folder, "model_params.txt")
+        write_parameters(params, corner, currents, found, fixed_one, fixed_zero, settle)
+
+        rows = run_model(folder, params, code)
+    except (SpiceError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        return 1
+
+    # Compare at 200 Mpps and take the spread over the sweep
+    sweep, at_200 = rows[:-1], rows[-1]
+    with open(os.path.join(folder, "model_prr.csv"), "w") as stream:
+        stream.write("prr_mpps,psd_peak_dbm\n")
+        stream.writelines(f"{rate:.4f},{peak:.4f}\n" for rate, _, peak in sweep)
+    peaks = [peak for _, _, peak in sweep]
+    print(f"model: {at_200[2]:.2f} dBm/MHz at 200 Mpps against {transistors:.2f} from the transistors", flush=True)
+    print(f"model_psd_200_dbm = {at_200[2]:.4f}")
+    print(f"model_psd_50_dbm = {sweep[0][2]:.4f}")
+    print(f"model_psd_1000_dbm = {sweep[-1][2]:.4f}")
+    print(f"psd_error_200_db = {abs(at_200[2] - transistors):.4f}")
+    print(f"prr_variation_db = {max(peaks) - min(peaks):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

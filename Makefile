@@ -58,28 +58,41 @@ crossings: deps logic
 VALUES ?= build/signoff/argpulsetrim/spec/values.csv
 RUN ?= signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone
 RESULT_ROWS := \
-	--row "psd_tt_200|PSD peak in 3.1 to 10.6 GHz, 200 Mpps (typical corner only)|-54 to -41.3 dBm/MHz" \
-	--row "psd_tt_500|PSD peak in 3.1 to 10.6 GHz, 500 Mpps (typical corner only)|-54 to -41.3 dBm/MHz" \
-	--row "psd_peak_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz" \
-	--row "psd_peak_1000|PSD peak in 3.1 to 10.6 GHz, 1000 Mpps|-54 to -41.3 dBm/MHz" \
-	--row "gps_psd_50|Highest PSD in 0.96 to 1.61 GHz, 50 Mpps|at most -75.3 dBm/MHz" \
-	--row "gps_psd_1000|Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps|at most -75.3 dBm/MHz" \
-	--row "tx_sends|Symbol errors|0" \
-	--row "power_1000|Supply power, 1000 Mpps|at most 2 mW" \
-	--row "power_50|Supply power, 50 Mpps (stretch)|at most 0.3 mW" \
-	--row "psd_mismatch_200|PSD peak sigma over 10 trimmed mismatch samples, 200 Mpps|at most 0.5 dB" \
-	--row "reference_phase_margin|Reference loop phase margin|at least 45 deg" \
-	--row "reference_startup|Reference settling to 1 %|at most 300 ns" \
-	--row "trim_span|Trim span|at least 9 dB" \
-	--row "trim_step|Largest trim step|at most 1 dB" \
-	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB"
+	--row "psd_tt_200|PSD peak in 3.1 to 10.6 GHz, 200 Mpps (typical corner only)|-54 to -41.3 dBm/MHz|schematic, core extracted" \
+	--row "psd_tt_500|PSD peak in 3.1 to 10.6 GHz, 500 Mpps (typical corner only)|-54 to -41.3 dBm/MHz|schematic, core extracted" \
+	--row "psd_peak_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz|schematic, core extracted" \
+	--row "psd_peak_1000|PSD peak in 3.1 to 10.6 GHz, 1000 Mpps|-54 to -41.3 dBm/MHz|schematic, core extracted" \
+	--row "gps_psd_50|Highest PSD in 0.96 to 1.61 GHz, 50 Mpps|at most -75.3 dBm/MHz|schematic, core extracted" \
+	--row "gps_psd_1000|Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps|at most -75.3 dBm/MHz|schematic, core extracted" \
+	--row "tx_sends|Symbol errors|0|schematic, core extracted" \
+	--row "power_1000|Supply power, 1000 Mpps|at most 2 mW|schematic, core extracted" \
+	--row "power_50|Supply power, 50 Mpps (stretch)|at most 0.3 mW|schematic, core extracted" \
+	--row "psd_mismatch_200|PSD peak sigma over 10 trimmed mismatch samples, 200 Mpps|at most 0.5 dB|schematic, core extracted" \
+	--row "reference_phase_margin|Reference loop phase margin|at least 45 deg|schematic" \
+	--row "reference_startup|Reference settling to 1 %|at most 300 ns|schematic" \
+	--row "trim_span|Trim span|at least 9 dB|schematic" \
+	--row "trim_step|Largest trim step|at most 1 dB|schematic" \
+	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB|schematic, core extracted"
 NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
+MODEL_ROWS := \
+	--row "model_agreement|Model against transistors, PSD peak at 200 Mpps|at most 1.5 dB|model against schematic with extracted core" \
+	--row "prr_flatness|PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only)|at most 3 dB|model"
+MODEL_NOTE := Both are taken after trim, with the model's parameters from block runs at the same corner.
+LOGIC_ROWS := \
+	--row "logic_bench|Failed checks of the testbench around the model|0|RTL and model in Icarus" \
+	--row "logic_reset|Outputs unknown after reset|0|RTL and gate netlist in Icarus" \
+	--row "flow_routed|Routing violations|0|OpenROAD flow" \
+	--row "flow_setup|Worst setup slack, slow and fast corners, 5 % derate|at least 0 ns|OpenROAD flow" \
+	--row "flow_hold|Worst hold slack, slow and fast corners, 5 % derate|at least 0 ns|OpenROAD flow"
+LOGIC_NOTE := The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 CORE_VALUES ?= build/signoff/lmpc_core/spec/values.csv
 CORE_RUN ?= signoff run signoff/lmpc_core.toml in .ci/run on a clean clone
 .PHONY: docs
 docs:
 	$(PYTHON) scripts/results_table.py $(VALUES) README.md --name transmitter --run "$(RUN)" --note "$(NOTE)" $(RESULT_ROWS)
 	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name transmitter --run "$(RUN)" --note "$(NOTE)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name model --run "$(RUN)" --note "$(MODEL_NOTE)" $(MODEL_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name logic --run "$(RUN)" --corners tt --note "$(LOGIC_NOTE)" $(LOGIC_ROWS)
 	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" --note "The core runs at fixed trim codes 8, 0 and 15." \
 	    --row "core_startup|Core start-up to 1 %, extracted|at most 300 ns"
 

@@ -24,7 +24,7 @@ XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=4
 * dump switch, about 10 ohm, 40 ps with C_S against a 260 ps DUMP window
 XMDUMP cs DUMP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 * dump dummy takes back the charge that DUMP leaves on C_S, sized by
-* simulation to centre the pedestal between the slow and fast corners
-XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=28.1u l=0.13u ng=4 as=7.447p ad=5.339p ps=44.27u pd=29.62u
+* simulation to centre the pedestal over the corners and their crossings
+XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=27.2u l=0.13u ng=4 as=7.208p ad=5.168p ps=43.3u pd=28.96u
 
 .ends energy_store

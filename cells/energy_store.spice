@@ -14,12 +14,13 @@ XMPRE cs PRE_B IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 * away path matches the precharge switch, so IP barely moves when it steers
 XMAWAY VSS PRE IP IP sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* discharge switch, about 12 ohm, the source resistance the ladder expects
-XMDIS OUT DIS cs VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+* discharge switch, about 6 ohm. At ss and -40 C the 50 Mpps pulses leave it
+* little overdrive at the peak of OUT, and the width keeps it conducting there.
+XMDIS OUT DIS cs VSS sg13_lv_nmos w=112u l=0.13u ng=16 as=23.38p ad=21.28p ps=132.68u pd=118.08u
 * discharge dummies, half size on each side, take back the channel and
 * overlap charge of DIS so that it reaches neither C_S nor the ladder
-XMDISC1 cs DIS_B cs VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
-XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u
+XMDISC1 cs DIS_B cs VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
+XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
 
 * dump switch, about 10 ohm, 40 ps with C_S against a 260 ps DUMP window
 XMDUMP cs DUMP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u

@@ -10,7 +10,7 @@ import klayout.db as db
 SIZES = {
     "store_cap_unit": (25.8, 25.8),  # XCS: four units, 51.6u x 51.6u in all
     "pre": (4.0, 0.13, 2),  # XMPRE, XMAWAY
-    "dis": (7.0, 0.13, 8),  # XMDIS, with half-size dummies XMDISC1 and XMDISC2
+    "dis": (7.0, 0.13, 16),  # XMDIS, with half-size dummies XMDISC1 and XMDISC2
     "dump": (8.0, 0.13, 8),  # XMDUMP
     "dump_dummy": (6.8, 0.13, 4),  # XMDUMPC
     "enp": (1.0, 0.13, 1),  # xmenp

@@ -26,6 +26,6 @@ XMDISC2 OUT DIS_B OUT VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps
 XMDUMP cs DUMP VSS VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 * dump dummy takes back the charge that DUMP leaves on C_S, sized by
 * simulation to centre the pedestal over the corners and their crossings
-XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=27.2u l=0.13u ng=4 as=7.208p ad=5.168p ps=43.3u pd=28.96u
+XMDUMPC cs DUMP_B cs VSS sg13_lv_nmos w=25.6u l=0.13u ng=4 as=6.784p ad=4.864p ps=41.72u pd=27.36u
 
 .ends energy_store

@@ -14,10 +14,10 @@ XC2 IN mid cap_cmim w=18.1u l=18.1u
 * middle shunt coil, sets the lower band edge with the capacitors
 L3 mid n3 3.05n
 R3 n3 VSS 13.13
-* GPS trap, series resonance at 1.56 GHz, so that it stays near the band
-* when the capacitors are 10% high
-LT mid nt 2.5n
-RT nt ntc 2.45
+* GPS trap, series resonance at 1.63 GHz, so that 1.61 GHz stays near the
+* notch with the capacitors 10% high or low and the 6 ohm discharge switch
+LT mid nt 2.3n
+RT nt ntc 2.35
 XCT ntc VSS cap_cmim w=52.7u l=52.7u
 * second series capacitor, 2.88 pF
 XC4 mid ANT cap_cmim w=43.8u l=43.8u

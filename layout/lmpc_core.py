@@ -12,7 +12,7 @@ SIZES = {
     "pre": (4.0, 0.13, 2),  # XMPRE, XMAWAY
     "dis": (7.0, 0.13, 16),  # XMDIS, with half-size dummies XMDISC1 and XMDISC2
     "dump": (8.0, 0.13, 8),  # XMDUMP
-    "dump_dummy": (6.8, 0.13, 4),  # XMDUMPC
+    "dump_dummy": (6.4, 0.13, 4),  # XMDUMPC
     "enp": (1.0, 0.13, 1),  # xmenp
     "enn": (0.5, 0.13, 1),  # xmenn
     "mirror": (7.3, 2.2, 2),  # one unit of xmdiode or xmout0..5, two units each

@@ -38,7 +38,7 @@ With the store and the input coil of the ladder, C_S and the coil form a tank of
 
 ## Dump dummy sized by simulation
 
-With the half-size dummy (32 um) on C_S the pedestal was +1.2 mV, and with 24 um it was -1.0 mV. With the final driver timing the dummy is 28.1 um. The pulse bench then gave -0.45 mV at tt, -0.65 mV at slow and +0.79 mV at fast (worst of after a one and after a zero).
+With the half-size dummy (32 um) on C_S the pedestal was +1.2 mV, and with 24 um it was -1.0 mV. With the final driver timing the dummy was 28.1 um. The pulse bench then gave -0.45 mV at tt, -0.65 mV at slow and +0.79 mV at fast (worst of after a one and after a zero), but +1.16 mV at the hot_low crossing (ff, 1.08 V, 85 C, fast passives). The dummy was first moved to 27.2 um, which gave -0.69, -0.61 and +0.49 mV at tt, slow and fast and +0.93 mV at hot_low. Doubling the discharge switch (below) then raised the pedestal after a one by up to 1.2 mV over the one after a zero at the crossings, to +1.26 mV at slow_fast_passives. The dummy is now 25.6 um, and the pulse bench on the drawn core gave -0.80 to +0.91 mV over the three corners and the four crossings. The margin to +-1 mV is thin, because the pedestals after a one and after a zero differ by up to 1.2 mV, which the dummy cannot remove.
 
 ## Switch charge at 1 Gpps (open)
 
@@ -46,11 +46,15 @@ At 1 Gpps V_C is only about 17 mV, while each DIS edge couples about 20 fC of ga
 
 ## GPS rejection at the slow corner
 
-With the trap at 1.48 GHz, 10 % larger MIM capacitors moved it to 1.41 GHz, and the rejection at 1.61 GHz fell to 30.7 dB at the slow corner (filter_ac). The trap now resonates at 1.56 GHz, which gave 39.1, 33.9 and 42.4 dB at tt, slow and fast.
+With the trap at 1.48 GHz, 10 % larger MIM capacitors moved it to 1.41 GHz, and the rejection at 1.61 GHz fell to 30.7 dB at the slow corner (filter_ac). The trap then resonated at 1.56 GHz, which gave 39.1, 33.9 and 42.4 dB at tt, slow and fast. When the discharge switch was doubled, its lower on-resistance damped the ladder less, and the rejection fell to 31.9 dB at slow and 31.6 dB at the fast_slow_passives crossing. The trap now resonates at 1.63 GHz (2.3 nH), which gave 39.3, 35.8 and 37.7 dB at tt, slow and fast.
 
 ## Slow corner at 50 Mpps (open)
 
 The ss die gives only 156 mVpp at code 8 in the trim run at 27 C and 1.2 V (235 mVpp at tt, 298 mVpp for the ff die), so trim stops at code 15. At -40 C and 1.08 V the pulse then loses about 6 dB more, and the PSD peak at 50 Mpps is -56.5 dBm/MHz against the -54 dBm/MHz floor, with 4 symbols below the decision threshold. At 1 Gpps the same die reaches -52.5 dBm/MHz. The pulse energy at low supply and temperature, and the trim range, are the next things to mend.
+
+## Slow corner at 50 Mpps: discharge switch without overdrive
+
+After the trim was widened, the ss die still reached only -54.2 dBm/MHz at 50 Mpps, with 5 symbols under the decision threshold, because it needs the top code and its V_C of about 0.68 V. At the peak of OUT the discharge switch's gate sits at 1.08 V while its source has risen by about 0.4 V, which at -40 C leaves it almost no overdrive. The model bench shows the compression: the antenna swing per volt of V_C was 0.25 V at 50 Mpps against 0.62 V at 1 Gpps at slow, and 0.41 V against 0.62 V at tt. A wider switch conducts more at the same small overdrive. Hand runs of the tx bench at 50 Mpps with the core's schematic gave -54.3 dBm/MHz at slow with the 56 um switch, -52.9 with 84 um and -51.7 with 112 um, each with its half-size dummies, and the two wider switches sent every symbol. The switch is now 112 um with 56 um dummies on each side. Its gate charge doubles, so the feedthrough margin at 1 Gpps fell from 4.4, 1.7 and 7.8 dB to 2.1, 1.2 and 3.9 dB (tt, slow, fast; feedthrough bench on the drawn core), and power at 1 Gpps rose from 1.40 to 1.49 mW at tt. A bootstrapped gate, as the plan has it, would keep the charge and add the overdrive, but its first attempt gained nothing.
 
 ## Mismatch draw across trim and measurement
 

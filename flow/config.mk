@@ -22,12 +22,12 @@ export PLACE_DENSITY = 0.4
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Clock tree on TRIM_WE only. The CLK pin drives its three sinks directly,
+# Clock tree on TRIM_WE only. The CLK pin drives its two registers directly,
 # since a tree there would add about 0.24 ns to SEND.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -sink_clustering_size 8 -distance_between_buffers 100 -clk_nets TRIM_WE
 
-# Buffer the inputs only, so that SEND leaves straight from its latch
+# Buffer the inputs only, so that SEND leaves straight from its register
 export BUFFER_PORTS_ARGS = -inputs
 
 # Repair timing after the tree, against the propagated clocks

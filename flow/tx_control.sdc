@@ -38,12 +38,12 @@ set_input_delay -clock TRIM_WE -min [expr {0.05 * $trim_period}] [get_ports {TRI
 set_output_delay -clock CLK -max [expr {0.25 * $clk_period}] [get_ports HOLD]
 set_output_delay -clock CLK -min 0.0 [get_ports HOLD]
 
-# SEND as the pulse driver needs it. The send_setup bench at the slow corner,
-# the worst of tt, slow and fast, has SEND arrive 203 ps before the rising CLK
-# edge and stay 510 ps after it. Each side gets 30 ps more for the wire
-# between the blocks.
-set send_setup 0.203
-set send_hold 0.510
+# SEND as the pulse driver needs it. The driver latches SEND while CLK is
+# low, and the send_setup bench at the slow corner, the worst of tt, slow and
+# fast, has SEND arrive 281 ps before the rising CLK edge and stay 27 ps after
+# it. Each side gets 30 ps more for the wire between the blocks.
+set send_setup 0.281
+set send_hold 0.027
 set wire_margin 0.030
 set_output_delay -clock CLK -max [expr {$send_setup + $wire_margin}] [get_ports SEND]
 set_output_delay -clock CLK -min [expr {-($send_hold + $wire_margin)}] [get_ports SEND]

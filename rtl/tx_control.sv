@@ -16,7 +16,6 @@ module tx_control (
     logic active;
     logic release_n;
     logic trim_loaded;
-    logic data_q;
 
     // Gate the reference and the data path
     assign active = EN & RESET_N;
@@ -32,19 +31,13 @@ module tx_control (
             trim_loaded <= 1'b1;
         end
 
-    // Sample the symbol
+    // Register the symbol; the driver latches SEND while CLK is low and
+    // holds it through the window of the next rising edge
     always_ff @(posedge CLK or negedge active)
         if (!active)
-            data_q <= 1'b0;
+            SEND <= 1'b0;
         else
-            data_q <= DATA;
-
-    // Pass the symbol while the clock is low
-    always_latch
-        if (!active)
-            SEND = 1'b0;
-        else if (!CLK)
-            SEND = data_q;
+            SEND <= DATA;
 
     // Release the store on the first clock edge after enable and trim
     assign release_n = active & trim_loaded;

@@ -53,14 +53,17 @@ module tx_control_model_tb;
         end
     endtask
 
+    // The driver's latch is transparent while CLK is low and holds SEND from
+    // the rising edge, so SEND must not move in the low phase
+    always @(SEND)
+        if (EN === 1'b1 && RESET_N === 1'b1 && CLK === 1'b0)
+            check(1'b0, $sformatf("SEND moved to %b in the low phase, where the driver's latch is open", SEND));
+
     // Run one symbol from the middle of a low phase to the middle of the next.
     // The model reports the pulse of the rising edge, which carries the symbol
-    // launched two edges before. The driver reads SEND while CLK is high, so
-    // SEND must not move in the high phase.
+    // launched two edges before.
     task automatic symbol(input real period, input logic next_bit);
-        logic held;
         #(period / 4.0);
-        held = SEND;
         CLK = 1'b1;
         edge_count++;
         #(LAUNCH);
@@ -68,10 +71,6 @@ module tx_control_model_tb;
         fired_voltage = v_c;
         fired_energy = pulse_energy;
         #(period / 2.0 - LAUNCH);
-        if (EN === 1'b1 && RESET_N === 1'b1)
-            check(SEND === held,
-                  $sformatf("SEND %b at the rising edge moved to %b in the high phase, where the driver reads it",
-                            held, SEND));
         CLK = 1'b0;
         #(period / 4.0);
     endtask

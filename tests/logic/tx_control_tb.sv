@@ -38,10 +38,11 @@ module tx_control_tb;
         end
     endtask
 
-    // Flag SEND edges outside the low clock phase
+    // Flag SEND edges outside the high clock phase, since the driver's
+    // latch is transparent while CLK is low
     always @(SEND)
         if (watching && EN === 1'b1 && RESET_N === 1'b1)
-            check(CLK === 1'b0, "SEND changed while CLK was high");
+            check(CLK === 1'b1, "SEND changed while CLK was low");
 
     // Run one clock period and check SEND in both phases
     task automatic cycle(input logic next_data);
@@ -50,12 +51,13 @@ module tx_control_tb;
         sampled = DATA;
         CLK = 1'b1;
         #(QUARTER);
-        check(SEND === previous, "SEND held through the high phase");
+        if (EN === 1'b1 && RESET_N === 1'b1)
+            check(SEND === sampled, "SEND takes DATA at the rising edge");
         #(QUARTER);
         CLK = 1'b0;
         #(QUARTER);
         if (EN === 1'b1 && RESET_N === 1'b1)
-            check(SEND === sampled, "SEND equals DATA of the last rising edge");
+            check(SEND === sampled, "SEND holds DATA of the last rising edge through the low phase");
         else
             check(SEND === 1'b0, "SEND cleared while disabled");
         DATA = next_data;

@@ -44,6 +44,8 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lmpc_core.py
 
 # Run each block's shortest bench once at the crossings of the ranges
+comma := ,
+space := $(subst ,, )
 CROSSINGS := hot_low slow_hot slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := pulse filter_ac reference_loop reference_start restart
 .PHONY: crossings
@@ -53,6 +55,21 @@ crossings: deps logic
 	    xargs -P 4 -L 1 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 \
 	        --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
 	tail -n 3 build/crossings/*.log
+
+# Write the crossings table of the design notes from those runs
+.PHONY: crossings-table
+crossings-table:
+	$(PYTHON) scripts/results_table.py build/crossings/*/spec/values.csv doc/design_notes.md --name crossings \
+	    --corners $(subst $(space),$(comma),$(CROSSINGS)) --run "make crossings (signoff sim of signoff/crossings/crossings.toml, one run per bench and crossing)" \
+	    --note "The block benches run at fixed trim codes (code 8, and also 0 and 15 in the reference benches), without a trim run." \
+	    --row "start_after_one|Store start after a one, 1 Gpps|-1 to 1 mV" \
+	    --row "start_after_zero|Store start after a zero, 1 Gpps|-1 to 1 mV" \
+	    --row "gps_rejection|Ladder rejection at 1.61 GHz|at least 33 dB" \
+	    --row "reference_phase_margin|Reference phase margin|at least 45 deg" \
+	    --row "reference_output_margin|OTA output margin|at least 50 mV" \
+	    --row "reference_startup|Reference settling|at most 300 ns" \
+	    --row "reference_overshoot|Reference overshoot|at most 20 %" \
+	    --row "restart_first_pulse|First pulse after a clock stop|at most 1 dB"
 
 # Write the results tables of the README and the datasheet from a run's values
 VALUES ?= build/signoff/argpulsetrim/spec/values.csv

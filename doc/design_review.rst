@@ -166,9 +166,9 @@ Second review
      - DIS gate charge is a fixed charge that rivals the signal at 1 Gpps,
        and a model with V_C^2 |H|^2 alone would miss it.
      - serious
-     - Half-size dummy on OUT. The model is not built yet, and must add a
-       fixed feedthrough pulse taken with I_P off.
-     - ``feedthrough``; model (open)
+     - Half-size dummy on OUT. The model adds the fixed pulses of a one and
+       a zero, taken from single pulses of the blocks with I_P off.
+     - ``feedthrough``; ``model`` (row ``model_agreement``)
    * - S4
      - Every reset returns the trim register to 8, so an unaware host
        transmits at the untrimmed level.
@@ -227,17 +227,22 @@ listed in ``signoff/pending``.
      - The ss die loses about 6 dB from 27 C and 1.2 V to -40 C and 1.08 V,
        because the driver's window timing shapes the pulse.
      - serious
-     - Open. The wider trim lifts the ss die by 0.9 dB more than before, but
-       the loss over temperature and supply remains.
-     - rows ``psd_peak_50`` and ``tx_sends`` at slow
+     - The model bench traced most of the loss to the discharge switch, which
+       has almost no overdrive at the peak of a large pulse (case V4). The
+       switch was doubled to 112 um, with the wider trim.
+     - rows ``psd_peak_50`` and ``tx_sends`` at slow; ``model`` prints
+       ``vpp_per_volt_50`` and ``vpp_per_volt_1000``
    * - V1
      - The SEND latch passes the next bit while a store still fires, so a
        driver that reads SEND during the pulse closes DUMP early.
      - serious
-     - Open for the single store, whose driver reads SEND through its
-       window. The two-store drivers latched each store's bit while CLK was
-       low.
-     - ``pulse`` prints ``send_errors``
+     - The driver now holds SEND in a latch that is transparent while CLK
+       is low, and tx_control registers SEND on the rising edge, so the bit
+       of an edge holds through its window. The flow constrains SEND with the
+       driver's measured setup and hold.
+     - ``send_setup`` (setup and hold at the driver), ``logic`` (SEND moves
+       only in the high phase), ``flow``, rows ``flow_setup`` and
+       ``flow_hold``; ``pulse`` prints ``send_errors``
    * - V2
      - A discharge opening timed by gate delays depends on the corner.
      - serious
@@ -255,9 +260,11 @@ listed in ``signoff/pending``.
      - At slow, 50 Mpps and the highest V_C, the discharge switch has almost
        no overdrive at the OUT peak.
      - serious
-     - Open. The first lift scheme held the gate at VDD through the OUT
-       peak and gained nothing.
-     - rows ``psd_peak_50`` at slow
+     - Open as planned. The first lift scheme held the gate at VDD through
+       the OUT peak and gained nothing. The switch was doubled instead, which
+       conducts more at the same small overdrive, at the cost of twice the
+       gate charge (case V3). The overdrive itself is not measured.
+     - rows ``psd_peak_50`` and ``tx_sends`` at slow
    * - V5
      - EN rises with CLK running, and HOLD ends long before the reference
        has settled, so the first pulses go out weak.

@@ -20,7 +20,7 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-DATA is registered on a rising CLK edge and passed to the driver by a latch that is transparent while CLK is low. The driver reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. At every rising edge the driver steers I_P away from C_S. For a one, the discharge switch joins C_S to the ladder for about 180 ps, and the dump switch then grounds C_S while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, C_S is only dumped. About 0.4 ns after the edge (at the typical corner) I_P returns to C_S for the next symbol. This reset window is lost from every precharge, so at 1 Gpps V_C is about 60 % of I_P T_b / C_S.
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench, slow corner), which the flow checks. At every rising edge the driver steers I_P away from C_S. For a one, the discharge switch joins C_S to the ladder for about 180 ps, and the dump switch then grounds C_S while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, C_S is only dumped. About 0.4 ns after the edge (at the typical corner) I_P returns to C_S for the next symbol. This reset window is lost from every precharge, so at 1 Gpps V_C is about 60 % of I_P T_b / C_S.
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets C_S charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In the `running_enable` bench at tt (200 Mpps, all ones, code 8), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -14 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 

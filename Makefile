@@ -115,9 +115,10 @@ docs:
 
 # Draw the datasheet plots from a run's folder
 RUN_DIR ?= build/signoff/argpulsetrim/spec
+PLOT_LABEL ?= run $(RUN_DIR)
 .PHONY: plots
 plots: deps
-	$(PYTHON) scripts/plot_datasheet.py $(RUN_DIR)
+	$(PYTHON) scripts/plot_datasheet.py $(RUN_DIR) --label "$(PLOT_LABEL)"
 
 clean:
 	rm -rf build

@@ -94,13 +94,7 @@ def block_deck(path, header, netlist):
     # Load the nets between the blocks as the macro does
     for index, (net, femto) in enumerate(WIRES, 1):
         lines.append(f"xw{index} {net} 0 cparasitic c={femto}f")
-    lines += [
-        "cpad ant 0 150f",
-        "xesdp vdd ant 0 diodevdd_2kv",
-        "xesdn vdd ant 0 diodevss_2kv",
-        "rant ant 0 50",
-        ".end",
-    ]
+    lines += [*tx_bench.ANTENNA_LOAD, ".end"]
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")
 

@@ -110,7 +110,7 @@ def load_currents(run, corner):
 
 def caption(figure, run, title):
     figure.suptitle(title, fontsize=11)
-    figure.text(0.99, 0.01, f"run {shown(run)}", ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=7, color="0.4")
 
 
 def draw_mask(axes):
@@ -187,6 +187,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a run folder")
     parser.add_argument("run", nargs="?", default=RUN_DIR, help=f"run folder (default {RUN_DIR})")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files (default doc)")
+    parser.add_argument("--label", help="the run as the plots name it (default: the run folder)")
     args = parser.parse_args(argv)
 
     # Read every input before anything is drawn
@@ -206,7 +207,7 @@ def main(argv=None):
     for name, draw, data in [("psd_mask.png", plot_mask, spectra), ("psd_prr.png", plot_prr, sweeps),
                              ("trim_current.png", plot_trim, currents)]:
         path = out / name
-        draw(data, args.run, path)
+        draw(data, args.label or f"run {shown(args.run)}", path)
         print(f"plot_datasheet: wrote {shown(path)} from {shown(args.run)} "
               f"({path.stat().st_size / 1e3:.0f} kB)", flush=True)
     return 0

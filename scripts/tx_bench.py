@@ -33,6 +33,10 @@ SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
 NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)"]
 
 
+# Antenna load: pad, ESD diodes, 50 ohm
+ANTENNA_LOAD = ["cpad ant 0 150f", "xesdp vdd ant 0 diodevdd_2kv", "xesdn vdd ant 0 diodevss_2kv", "rant ant 0 50"]
+
+
 def prbs7(count, state=0x7F):
     """PRBS7 (x^7 + x^6 + 1) bits."""
     bits = []
@@ -87,12 +91,8 @@ def deck(path, header, netlist):
         f"vdata data_s 0 pwl({data})",
         "rdata data_s data 50",
         "",
-        "* antenna load: pad, ESD diodes, 50 ohm",
         "xdut vdd 0 vref clk data en reset_n trim_we trim_d3 trim_d2 trim_d1 trim_d0 ant argpulsetrim",
-        "cpad ant 0 150f",
-        "xesdp vdd ant 0 diodevdd_2kv",
-        "xesdn vdd ant 0 diodevss_2kv",
-        "rant ant 0 50",
+        *ANTENNA_LOAD,
         ".end",
     ]
     with open(path, "w") as stream:

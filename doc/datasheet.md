@@ -73,7 +73,7 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 | Largest trim step | at most 1 dB | 0.9227 | 0.9316 | 0.9245 | dB | schematic |
 | Signal over switch charge alone, 1000 Mpps | at least 15 dB | 2.1 | 1.235 | 3.899 | dB | schematic, core extracted |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 0ab64a1, 2026-12-23. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 4355915, 2026-12-23. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
 <!-- results transmitter end -->
 
 ![PSD at 50 and 1000 Mpps against the FCC indoor mask](psd_mask.png)
@@ -86,7 +86,7 @@ The model against the transistors:
 | Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 1.013 | 1.103 | 0.7744 | dB | model against schematic with extracted core |
 | PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only) | at most 3 dB | 3.276 | n/a | n/a | dB | model |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 0ab64a1, 2026-12-23. Both are taken after trim, with the model's parameters from block runs at the same corner.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 4355915, 2026-12-23. Both are taken after trim, with the model's parameters from block runs at the same corner.
 <!-- results model end -->
 
 The control logic, in Icarus and through the kit's OpenROAD flow:
@@ -100,7 +100,7 @@ The control logic, in Icarus and through the kit's OpenROAD flow:
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.061 | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.072 | ns | OpenROAD flow |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 0ab64a1, 2026-12-23. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 4355915, 2026-12-23. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 <!-- results logic end -->
 
 The drawn core alone, from its extracted netlist:

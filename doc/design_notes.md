@@ -58,7 +58,7 @@ The trim run and the measurement run of one mismatch sample share one ngspice se
 
 ## Run time
 
-With the extracted core and the history-aware fit, one tx run at 1 Gpps (92 clocked symbols after a 450 ns start-up) took 195 s of CPU time at tt (19,301 time points) and 259 s at slow, and a whole tx bench at tt (trim run and four rates) about 11 minutes. The first cut's 1 Gpps run had taken 213 s with 77 symbols. The whole `.ci/run` on a clean clone with an empty HOME took 14.6 minutes of wall time on 8 cores (95 CPU-minutes). With the model, logic and flow benches added, one tx run at 1 Gpps took 202 s of CPU time at tt (19,486 time points), and the whole `.ci/run` on a clean clone of commit 0ab64a1 with an empty HOME took 22.8 minutes of wall time on 8 cores (130 CPU-minutes). The model bench takes 8 to 11 minutes a corner, and the tx bench at tt 16.5 minutes, the longest single run. The send_setup and running_enable benches carry no row, so `signoff run` leaves them out, and their figures come from runs outside CI.
+With the extracted core and the history-aware fit, one tx run at 1 Gpps (92 clocked symbols after a 450 ns start-up) took 195 s of CPU time at tt (19,301 time points) and 259 s at slow, and a whole tx bench at tt (trim run and four rates) about 11 minutes. The first cut's 1 Gpps run had taken 213 s with 77 symbols. The whole `.ci/run` on a clean clone with an empty HOME took 14.6 minutes of wall time on 8 cores (95 CPU-minutes). With the model, logic and flow benches added, one tx run at 1 Gpps took 202 s of CPU time at tt (19,486 time points), and the whole `.ci/run` on a clean clone of commit 0ab64a1 with an empty HOME took 22.8 minutes of wall time on 8 cores (130 CPU-minutes), and the run of the next commit, 4355915, took 20.9 minutes (122 CPU-minutes) with the same figures. The model bench takes 8 to 11 minutes a corner, and the tx bench at tt 16.5 minutes, the longest single run. The send_setup and running_enable benches carry no row, so `signoff run` leaves them out, and their figures come from runs outside CI.
 
 ## Tool traps
 

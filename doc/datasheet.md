@@ -20,7 +20,7 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench, slow corner), which the flow checks. At every rising edge the driver steers I_P away from C_S. For a one, the discharge switch joins C_S to the ladder for about 180 ps, and the dump switch then grounds C_S while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, C_S is only dumped. About 0.4 ns after the edge (at the typical corner) I_P returns to C_S for the next symbol. This reset window is lost from every precharge, so at 1 Gpps V_C is about 60 % of I_P T_b / C_S.
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. At every rising edge the driver steers I_P away from C_S. For a one, the discharge switch joins C_S to the ladder for about 170 ps, and the dump switch then grounds C_S while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, C_S is only dumped. About 0.4 ns after the edge (at the typical corner) I_P returns to C_S for the next symbol. This reset window is lost from every precharge, so at 1 Gpps V_C is about 60 % of I_P T_b / C_S.
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets C_S charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
@@ -34,7 +34,7 @@ The precharge reference forces VREF across a trim resistor through an OTA and an
 4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.280`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.280 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in your nonvolatile memory, and write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
-The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. The 0.280 V target puts the typical die near code 11 and the slow die on code 15.
+The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.280 V target put the typical die on code 12, the fast die on code 9 and the slow die on code 15.
 
 ![I_P against trim code](trim_current.png)
 

@@ -28,15 +28,15 @@ xgsend held idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
 * SEND latch, transparent while CLK is low, so the bit of an edge holds
 * through the window while tx_control's register moves on to the next bit.
 * Its own clock inverters keep its load off the window's timing.
-xlc1 CLK lck_b VDD VSS drv_inv wn=0.3u wp=0.6u
+xlc1 CLK lck_b VDD VSS drv_inv wn=0.3u wp=0.6u ; small, loads CLK little and drives only the latch
 xlc2 lck_b lck VDD VSS drv_inv wn=0.3u wp=0.6u
-xlsn held lck_b SEND VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlsp held lck SEND VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlsn held lck_b SEND VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; passes SEND into one NAND input and one inverter
+xlsp held lck SEND VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xlsi held held_b VDD VSS drv_inv wn=0.5u wp=1u
 * clocked feedback keeps the bit while CLK is high
 xlkp1 kp held_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlkp2 held lck_b kp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlkn2 held lck kn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlkp2 held lck_b kp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, only holds the node
+xlkn2 held lck kn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, only holds the node
 xlkn1 kn held_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xisend send_n send_ok VDD VSS drv_inv wn=1u wp=2u
 xgdis c0 c2_b send_ok dis_n VDD VSS drv_nand3 wn=3u wp=2u

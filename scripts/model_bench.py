@@ -99,20 +99,6 @@ def block_deck(path, header, netlist):
         stream.write("\n".join(lines) + "\n")
 
 
-def set_corner(spice, params, temp):
-    """Apply parameters, reset and set the temperature, which reset would restore."""
-    for name, value in params.items():
-        spice.command(f"alterparam {name}={value:.12g}")
-    spice.command("reset")
-    spice.command(f"option temp={temp:g}")
-
-
-def check_temperature(said, temp):
-    ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
-    if not ran or abs(ran[-1] - temp) > 0.01:
-        raise SpiceError(f"the run was at {ran} C, not {temp:g} C")
-
-
 def code_sweep(spice, folder, vdd, temp):
     """I_P for every code at the corner's supply and temperature."""
     path = os.path.join(folder, "codes.sp")
@@ -120,8 +106,8 @@ def code_sweep(spice, folder, vdd, temp):
     spice.load(path)
     currents = []
     for code in range(16):
-        set_corner(spice, {"vsup": vdd, "code": code}, temp)
-        check_temperature(spice.command("op"), temp)
+        tx_bench.set_run(spice, {"vsup": vdd, "code": code}, temp)
+        tx_bench.check_temperature(spice.command("op"), temp)
         currents.append(abs(float(spice.vector("i(vdummy)")[0])))
     currents = np.array(currents)
     if not np.all(np.diff(currents) > 0):
@@ -137,18 +123,17 @@ def store_node():
     return "v(xcore.xstore_cs)" if drawn else "v(xcore.xstore.cs)"
 
 
-def single_pulse(spice, rate, code, ipon, vdd, temp):
+def single_pulse(spice, store, rate, code, ipon, vdd, temp):
     """One run of the blocks; returns (t, v(ant), v(cs), firing edge, edge before it)."""
     period = 1e-6 / rate
     lead, tail = SINGLE[rate]["lead"], SINGLE[rate]["tail"]
     bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-    set_corner(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, **bits}, temp)
-    store = store_node()
+    tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, **bits}, temp)
     spice.command(f"save v(ant) v(clk) {store}")
     stop = CLOCK_START + (lead + tail) * period
     started = time.process_time()
     said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {min(period / 10, 50e-12):.4g}")
-    check_temperature(said, temp)
+    tx_bench.check_temperature(said, temp)
     t = spice.vector("time")
     clock = tx_bench.crossings(t, spice.vector("v(clk)"), vdd / 2)
     if len(clock) < lead + 1:
@@ -158,9 +143,13 @@ def single_pulse(spice, rate, code, ipon, vdd, temp):
     return t, spice.vector("v(ant)"), spice.vector(store), clock[lead], clock[lead - 1]
 
 
-def window_spectrum(t, v, start):
-    """Spectrum (V s) on the grid of the response in [start, start + WINDOW)."""
-    _, samples = psd.resample(t, v, STEP, start=start, stop=start + WINDOW - STEP / 2)
+def window(t, v, start):
+    """Samples of the response in [start, start + WINDOW)."""
+    return psd.resample(t, v, STEP, start=start, stop=start + WINDOW - STEP / 2)[1]
+
+
+def grid_spectrum(samples):
+    """Spectrum (V s) of window samples on the parameter file's grid."""
     return psd.spectrum(samples, STEP, GRID[0], GRID[1], GRID[2])
 
 
@@ -175,19 +164,19 @@ def block_runs(spice, folder, code, vdd, temp):
     path = os.path.join(folder, "single.sp")
     block_deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     spice.load(path)
+    store = store_node()
     found = {}
     for rate in SINGLE:
-        on = single_pulse(spice, rate, code, 1, vdd, temp)
-        off = single_pulse(spice, rate, code, 0, vdd, temp)
+        on = single_pulse(spice, store, rate, code, 1, vdd, temp)
+        off = single_pulse(spice, store, rate, code, 0, vdd, temp)
         v_c = store_peak(on[0], on[2], on[3])
         if not v_c > 0.005:
             raise SpiceError(f"the store reached only {v_c * 1e3:.2f} mV at {rate} Mpps")
-        response = (window_spectrum(on[0], on[1], on[3]) - window_spectrum(off[0], off[1], off[3])) / v_c
+        with_current, without = window(on[0], on[1], on[3]), window(off[0], off[1], off[3])
+        response = (grid_spectrum(with_current) - grid_spectrum(without)) / v_c
         found[rate] = {"v_c": v_c, "h": response, "off": off}
 
         # Peak-to-peak of the part that V_C adds, per volt
-        _, with_current = psd.resample(on[0], on[1], STEP, start=on[3], stop=on[3] + WINDOW - STEP / 2)
-        _, without = psd.resample(off[0], off[1], STEP, start=off[3], stop=off[3] + WINDOW - STEP / 2)
         size = min(len(with_current), len(without))
         swing = np.ptp(with_current[:size] - without[:size]) / v_c
         print(f"model: {rate} Mpps, V_C {v_c * 1e3:.2f} mV, {swing:.3f} Vpp per volt", flush=True)
@@ -195,16 +184,16 @@ def block_runs(spice, folder, code, vdd, temp):
 
     # Take the fixed pulses of a one and a zero from the 50 Mpps run without I_P
     t, ant, _, edge, before = found[50]["off"]
-    fixed_one = window_spectrum(t, ant, edge)
-    fixed_zero = window_spectrum(t, ant, before)
+    fixed_one = grid_spectrum(window(t, ant, edge))
+    fixed_zero = grid_spectrum(window(t, ant, before))
     return found, fixed_one, fixed_zero
 
 
-def write_parameters(path, corner, currents, found, fixed_one, fixed_zero, settle):
+def write_parameters(path, corner, currents, code, found, fixed_one, fixed_zero, settle):
     """Parameter file of the model: C_S and the window from the two store voltages."""
     high, low = found[50], found[1000]
     period_high, period_low = 1 / 50e6, 1 / 1000e6
-    current = currents[found["code"]]
+    current = currents[code]
 
     # V_C = I_P (T_b - t_window) / C_S at both rates
     c_s = current * (period_high - period_low) / (high["v_c"] - low["v_c"])
@@ -266,9 +255,8 @@ def main():
 
         # Take the model's parameters from the blocks at the corner
         found, fixed_one, fixed_zero = block_runs(spice, folder, code, vdd, temp)
-        found["code"] = code
         params = os.path.join(folder, "model_params.txt")
-        write_parameters(params, corner, currents, found, fixed_one, fixed_zero, settle)
+        write_parameters(params, corner, currents, code, found, fixed_one, fixed_zero, settle)
 
         rows = run_model(folder, params, code)
     except (SpiceError, ValueError, subprocess.CalledProcessError) as error:

@@ -106,6 +106,21 @@ def crossings(t, v, level, rising=True):
     return t[found] + fraction * (t[found + 1] - t[found])
 
 
+def set_run(spice, params, temp):
+    """Apply parameters, reset, then set the temperature, which reset would restore to the deck's .temp."""
+    for name, value in params.items():
+        spice.command(f"alterparam {name}={value:.12g}")
+    spice.command("reset")
+    spice.command(f"option temp={temp:g}")
+
+
+def check_temperature(said, temp):
+    """Fail unless ngspice reports that the analysis ran at temp."""
+    ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
+    if not ran or abs(ran[-1] - temp) > 0.01:
+        raise SpiceError(f"the run was at {ran} C, not {temp:g} C")
+
+
 class Bench:
     def __init__(self, folder, spice=None):
         self.folder = folder
@@ -117,18 +132,12 @@ class Bench:
     def run(self, period, count, ones, code, vdd, temp, start=CLOCK_START):
         """One power-up and count clocked symbols from start; returns the saved vectors."""
         code_bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-        for name, value in {"tb": period, "ones": ones, "vsup": vdd, "tstart": start, **code_bits}.items():
-            self.spice.command(f"alterparam {name}={value:.12g}")
-        # Set the temperature after reset, which would restore the deck's .temp
-        self.spice.command("reset")
-        self.spice.command(f"option temp={temp:g}")
+        set_run(self.spice, {"tb": period, "ones": ones, "vsup": vdd, "tstart": start, **code_bits}, temp)
         self.spice.command("save " + " ".join(NODES))
         stop = start + (count + LATENCY) * period
         started = time.process_time()
         said = self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
-        ran = [float(line.split("=")[1].split()[0]) for line in said if line.startswith("Doing analysis at TEMP")]
-        if not ran or abs(ran[-1] - temp) > 0.01:
-            raise SpiceError(f"the run was at {ran} C, not {temp:g} C")
+        check_temperature(said, temp)
         used = time.process_time() - started
         vectors = {name: self.spice.vector(name) for name in ["time"] + NODES}
         np.savez(os.path.join(self.folder, f"run_{1e-6 / period:.0f}_{ones}.npz"), **vectors)

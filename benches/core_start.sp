@@ -36,14 +36,14 @@ rtrim2 trim2_drive trim2 100
 rtrim1 trim1_drive trim1 100
 rtrim0 trim0_drive trim0 100
 
-* Hold the store: I_P charges C_S, which is joined to OUT and not dumped
+* Hold the store: C_A precharges and is joined to OUT, C_B is dumped
 rhigh_level vdd high 100
 rlow_level low 0 100
 
 xdut vdd 0 vref ref_en trim3 trim2 trim1 trim0 out
-+ high low
-+ high low
-+ low high
++ low high high
++ high low low high
++ low high high low
 + lmpc_core
 
 * Sink OUT into 0 V, so that the current through vout is I_P

@@ -42,8 +42,8 @@ vsend send_source 0 {vdd}
 rsend send_source send 50
 
 * Transmitter blocks
-xdriver clk send hold vdd 0 pre pre_b dis dis_b dump dump_b pulse_driver
-xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out pre pre_b dis dis_b dump dump_b lmpc_core
+xdriver clk send hold vdd 0 prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
+xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n lmpc_core
 xfilter out ant 0 shaping_filter
 
 * Wire loads between the blocks, as in the macro
@@ -54,13 +54,22 @@ xw4 trim3 0 cparasitic c=3f
 xw5 trim2 0 cparasitic c=3f
 xw6 trim1 0 cparasitic c=3f
 xw7 trim0 0 cparasitic c=3f
-xw8 pre 0 cparasitic c=8f
-xw9 pre_b 0 cparasitic c=8f
-xw10 dis 0 cparasitic c=15f
-xw11 dis_b 0 cparasitic c=15f
-xw12 dump 0 cparasitic c=15f
-xw13 dump_b 0 cparasitic c=15f
-xw14 out 0 cparasitic c=20f
+xw8 prea_n 0 cparasitic c=8f
+xw9 preb_n 0 cparasitic c=8f
+xw10 away_n 0 cparasitic c=8f
+xw11 disa 0 cparasitic c=15f
+xw12 disa_n 0 cparasitic c=15f
+xw13 disb 0 cparasitic c=15f
+xw14 disb_n 0 cparasitic c=15f
+xw15 dumpa 0 cparasitic c=15f
+xw16 dumpa_n 0 cparasitic c=15f
+xw17 dumpb 0 cparasitic c=15f
+xw18 dumpb_n 0 cparasitic c=15f
+xw19 out 0 cparasitic c=20f
+
+* Start the operating point with the antenna at ground, or the ESD diodes
+* stop it from converging at ss and -40 C
+.nodeset v(ant)=0 v(out)=0
 
 * Antenna load: pad, ESD diodes, 50 ohm
 cpad ant 0 150f

@@ -13,24 +13,30 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.2
 
-* Store held in discharge: DIS on, DUMP and PRE off
-vpre pre_source 0 0
-vpre_b pre_b_source 0 {vdd}
+* Store A held in discharge: DIS on, DUMP off, precharge steered away
+vpre_off pre_off_source 0 {vdd}
+vaway away_source 0 0
 vdis dis_source 0 {vdd}
 vdis_b dis_b_source 0 0
 vdump dump_source 0 0
 vdump_b dump_b_source 0 {vdd}
-rpre pre_source pre 50
-rpre_b pre_b_source pre_b 50
-rdis dis_source dis 50
-rdis_b dis_b_source dis_b 50
-rdump dump_source dump 50
-rdump_b dump_b_source dump_b 50
+rprea pre_off_source prea_n 50
+rpreb pre_off_source preb_n 50
+raway away_source away_n 50
+rdisa dis_source disa 50
+rdisa_n dis_b_source disa_n 50
+rdisb dump_source disb 50
+rdisb_n dump_b_source disb_n 50
+rdumpa dump_source dumpa 50
+rdumpa_n dump_b_source dumpa_n 50
+rdumpb dump_source dumpb 50
+rdumpb_n dump_b_source dumpb_n 50
 
 * Store and filter
-* A unit AC voltage on the store's ground puts the source in series with C_S,
-* as the charged capacitor is during a pulse.
-xstore vdd store_ground ip out pre pre_b dis dis_b dump dump_b energy_store
+* A unit AC voltage on the store's ground puts the source in series with C_A,
+* as the charged capacitor is during a pulse. Store B stays idle beside it,
+* its open switch loading OUT as it does in use.
+xstore vdd store_ground ip out prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n energy_store
 vsource store_ground 0 dc 0 ac 1
 xfilter out ant 0 shaping_filter
 xw14 out 0 cparasitic c=20f

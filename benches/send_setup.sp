@@ -48,8 +48,8 @@ vsend send_source 0 pwl(0 0 0.75n 0 0.8n {vdd} 2.75n {vdd} 2.8n 0
 rsend send_source send 50
 
 * Transmitter blocks
-xdriver clk send hold vdd 0 pre pre_b dis dis_b dump dump_b pulse_driver
-xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out pre pre_b dis dis_b dump dump_b lmpc_core
+xdriver clk send hold vdd 0 prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
+xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n lmpc_core
 xfilter out ant 0 shaping_filter
 
 * Wire loads between the blocks, as in the macro
@@ -60,13 +60,22 @@ xw4 trim3 0 cparasitic c=3f
 xw5 trim2 0 cparasitic c=3f
 xw6 trim1 0 cparasitic c=3f
 xw7 trim0 0 cparasitic c=3f
-xw8 pre 0 cparasitic c=8f
-xw9 pre_b 0 cparasitic c=8f
-xw10 dis 0 cparasitic c=15f
-xw11 dis_b 0 cparasitic c=15f
-xw12 dump 0 cparasitic c=15f
-xw13 dump_b 0 cparasitic c=15f
-xw14 out 0 cparasitic c=20f
+xw8 prea_n 0 cparasitic c=8f
+xw9 preb_n 0 cparasitic c=8f
+xw10 away_n 0 cparasitic c=8f
+xw11 disa 0 cparasitic c=15f
+xw12 disa_n 0 cparasitic c=15f
+xw13 disb 0 cparasitic c=15f
+xw14 disb_n 0 cparasitic c=15f
+xw15 dumpa 0 cparasitic c=15f
+xw16 dumpa_n 0 cparasitic c=15f
+xw17 dumpb 0 cparasitic c=15f
+xw18 dumpb_n 0 cparasitic c=15f
+xw19 out 0 cparasitic c=20f
+
+* Start the operating point with the antenna at ground, or the ESD diodes
+* stop it from converging at ss and -40 C
+.nodeset v(ant)=0 v(out)=0
 
 * Antenna load: pad, ESD diodes, 50 ohm
 cpad ant 0 150f
@@ -76,17 +85,19 @@ rantenna ant 0 50
 
 .control
 set num_threads=1
-save v(clk) v(send) v(dis) v(ant) v(vdd)
+save v(clk) v(send) v(disa) v(disb) v(ant) v(vdd)
 
 * Reference run with every SEND edge 400 ps ahead
 tran 1p 8n 0 2p
+* Either store may fire, so the two DIS gates are taken together
+let dis = v(disa) + v(disb)
 let half = 0.5*v(vdd)[0]
 set half = "$&half"
 meas tran clk_edge when v(clk)=$half rise=1 td=5.8n
-meas tran dis_rise when v(dis)=$half rise=1 td=6n
-meas tran dis_fall when v(dis)=$half fall=1 td=6n
+meas tran dis_rise when dis=$half rise=1 td=6n
+meas tran dis_fall when dis=$half fall=1 td=6n
 let p_ant = v(ant)*v(ant)/50
-meas tran one_area integ v(dis) from=6n to=7n
+meas tran one_area integ dis from=6n to=7n
 meas tran one_energy integ p_ant from=6n to=7n
 set ref_area = "$&one_area"
 set ref_energy = "$&one_energy"
@@ -113,14 +124,15 @@ foreach sense -1 1
     alterparam lead = $trial
     reset
     tran 1p 8n 0 2p
+    let dis = v(disa) + v(disb)
     meas tran clk_edge when v(clk)=$half rise=1 td=5.8n
     meas tran send_rise when v(send)=$half rise=1 td=4.9n
     meas tran send_fall when v(send)=$half fall=1 td=5.9n
     let p_ant = v(ant)*v(ant)/50
-    meas tran one_area integ v(dis) from=6n to=7n
+    meas tran one_area integ dis from=6n to=7n
     meas tran one_energy integ p_ant from=6n to=7n
-    meas tran before_area integ v(dis) from=5n to=6n
-    meas tran after_area integ v(dis) from=7n to=8n
+    meas tran before_area integ dis from=5n to=6n
+    meas tran after_area integ dis from=7n to=8n
     let area_change = abs(one_area/$ref_area - 1)
     let energy_change = abs(one_energy/$ref_energy - 1)
     let before_ratio = before_area/$ref_area

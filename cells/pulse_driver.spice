@@ -1,29 +1,33 @@
 * pulse driver
-* Each rising CLK edge opens one window. DIS rises for a one and PRE falls,
-* DUMP rises about 100 ps after DIS while DIS is still high (at the edge for a
-* zero), DIS falls about 180 ps after it rose, PRE rises, and DUMP falls last,
-* about 400 ps after DIS rose (tt). HOLD, or a clock stopped for about 40 ns, keeps PRE low and
-* DUMP high. Each complement leaves through as many stages as its partner (a
-* transmission gate stands in for the extra inverter), so the edges meet at
-* the store's compensation dummies.
+* Stores A and B take turns. At each rising CLK edge the toggle moves I_P to
+* the store that was dumped during the symbol just ended, and the other store
+* fires. For a one its DIS rises, its DUMP rises about 100 ps later while DIS
+* is still high, and DIS falls about 180 ps after it rose (tt). The fired
+* store stays dumped until the next rising edge, when DUMP falls just before
+* its precharge starts. HOLD, or a clock stopped for about 40 ns, keeps both
+* stores dumped and I_P in the away path. Each complement leaves through as
+* many stages as its partner (a transmission gate stands in for the extra
+* inverter), so the edges meet at the store's compensation dummies.
 
-.subckt pulse_driver CLK SEND HOLD VDD VSS PRE PRE_B DIS DIS_B DUMP DUMP_B
+.subckt pulse_driver CLK SEND HOLD VDD VSS PREA_N PREB_N AWAY_N DISA DISA_N DISB DISB_N DUMPA DUMPA_N DUMPB DUMPB_N
 
 * clock input buffer
-xin1 CLK ck_b VDD VSS drv_inv wn=0.5u wp=1u
-xin2 ck_b c0 VDD VSS drv_inv wn=2u wp=4u
+xin1 CLK ck_b VDD VSS drv_inv wn=1u wp=2u
+xin2 ck_b c0 VDD VSS drv_inv wn=3u wp=6u
 
 * delay line taps
-* c2_b ends DIS, c3_n ends DUMP
+* c2_b ends DIS, c3_n ends the guard's reset pulse
 xd1 c0 d1 VDD VSS drv_inv wn=0.5u wp=1u
 xd2 d1 d2 VDD VSS drv_inv wn=0.5u wp=1u
 xd3 d2 c2_b VDD VSS drv_inv wn=0.5u wp=1u
 xd4 c2_b d4 VDD VSS drv_slow
 xd5 d4 c3_n VDD VSS drv_slow
 
-* window gates
-xgwin c0 c2_b win_b VDD VSS drv_nand2 wn=1u wp=1u
-xgsend held idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
+* idle while HOLD or the clock has stopped
+xgpulse c0 c3_n edge_b VDD VSS drv_nand2 wn=1u wp=1u
+xguard edge_b stop VDD VSS drv_guard
+xgidle HOLD stop idle_b VDD VSS drv_nor2 wn=1u wp=4u
+xidle idle_b idle VDD VSS drv_inv wn=0.5u wp=1u
 
 * SEND latch, transparent while CLK is low, so the bit of an edge holds
 * through the window while tx_control's register moves on to the next bit.
@@ -38,59 +42,114 @@ xlkp1 kp held_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xlkp2 held lck_b kp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, only holds the node
 xlkn2 held lck kn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, only holds the node
 xlkn1 kn held_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xisend send_n send_ok VDD VSS drv_inv wn=1u wp=2u
-xgdis c0 c2_b send_ok dis_n VDD VSS drv_nand3 wn=3u wp=2u
+xgsend held idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
 
-* dump window, opened at the edge for a zero and one stage later for a one
-xgzero c0 send_n zero_b VDD VSS drv_nand2 wn=1u wp=1u
-xgstart zero_b ck_b dump_start VDD VSS drv_nand2 wn=1u wp=1u
-xgdmp dump_start c3_n dmp_b VDD VSS drv_nand2 wn=1u wp=1u
+* toggle, Q high while A precharges
+* The slaves follow the master while CLK is high, so Q and QN move together
+* two gates after the edge. M holds the old Q through the high phase and
+* names the firing store.
+xtc1 CLK tck_b VDD VSS drv_inv wn=1u wp=2u
+xtc2 tck_b tck VDD VSS drv_inv wn=1u wp=2u
+xmaster q_b master m tck_b tck VDD VSS drv_latch
+xim m m_b VDD VSS drv_inv wn=2u wp=4u
+xslave m_b q q_b tck tck_b VDD VSS drv_latch wn=2u wp=4u
+xslaven m qn qn_b tck tck_b VDD VSS drv_latch wn=2u wp=4u
+xqa qn qa VDD VSS drv_inv wn=1u wp=2u
+xqb q qbb VDD VSS drv_inv wn=1u wp=2u
 
-* idle while HOLD or the clock has stopped
-xguard dmp_b stop VDD VSS drv_guard
-xgidle HOLD stop idle_b VDD VSS drv_nor2 wn=1u wp=4u
+* fire the store that precharged, for a one
+xgfirea send_n m_b firea VDD VSS drv_nor2 wn=0.5u wp=2u
+xgfireb send_n m fireb VDD VSS drv_nor2 wn=0.5u wp=2u
+xgdisa c0 c2_b firea dis_a_x VDD VSS drv_nand3 wn=3u wp=2u
+xgdisb c0 c2_b fireb dis_b_x VDD VSS drv_nand3 wn=3u wp=2u
 
-* precharge and dump gates
-xwd1 win_b wd1 VDD VSS drv_inv wn=0.3u wp=0.6u
-xwd2 wd1 win_d VDD VSS drv_inv wn=0.3u wp=0.6u
-xgpre win_d idle_b pre_n VDD VSS drv_nand2 wn=1.5u wp=1.5u
-xgdump dmp_b idle_b dump_x VDD VSS drv_nand2 wn=1.5u wp=1.5u
+* dump the fired store from about 100 ps after DIS rises to the falling edge
+* M is delayed, so that c0 ends the dump before M names the next store.
+xma1 m ma1 VDD VSS drv_inv wn=0.5u wp=1u
+xma2 ma1 sela VDD VSS drv_inv wn=0.5u wp=1u
+xmb1 m_b mb1 VDD VSS drv_inv wn=0.5u wp=1u
+xmb2 mb1 selb VDD VSS drv_inv wn=0.5u wp=1u
+xdd1 c0 dd1 VDD VSS drv_inv wn=0.5u wp=1u
+xdd2 dd1 dd2 VDD VSS drv_inv wn=1u wp=2u
+xgdmpa sela dd2 c0 idle dmpa_b VDD VSS drv_aoi31
+xgdmpb selb dd2 c0 idle dmpb_b VDD VSS drv_aoi31
+
+* precharge steering
+* A switch turns on at once and off two gates later, so both are on for
+* about 60 ps at each edge and the mirror output never floats up.
+xqad1 qa qad1 VDD VSS drv_inv wn=0.5u wp=1u
+xqad2 qad1 qa_d VDD VSS drv_inv wn=0.5u wp=1u
+xqbd1 qbb qbd1 VDD VSS drv_inv wn=0.5u wp=1u
+xqbd2 qbd1 qbb_d VDD VSS drv_inv wn=0.5u wp=1u
+xprea qa qa_d idle_b PREA_N VDD VSS drv_oai21
+xpreb qbb qbb_d idle_b PREB_N VDD VSS drv_oai21
+xaway idle VDD AWAY_N VDD VSS drv_steer
 
 * DIS buffers, about 90 fF on each output
-xbd1 dis_n bd1 VDD VSS drv_inv wn=1.2u wp=2.4u
-xbd2 bd1 bd2 VDD VSS drv_inv wn=2.5u wp=5u
-xbd3 bd2 DIS VDD VSS drv_inv wn=8u wp=16u
-xbe1 dis_n be1 VDD VSS drv_tg wn=1.2u wp=2.4u
-xbe2 be1 be2 VDD VSS drv_inv wn=2.5u wp=5u
-xbe3 be2 DIS_B VDD VSS drv_inv wn=10u wp=11u
+xbda1 dis_a_x bda1 VDD VSS drv_inv wn=1.2u wp=2.4u
+xbda2 bda1 bda2 VDD VSS drv_inv wn=2.5u wp=5u
+xbda3 bda2 DISA VDD VSS drv_inv wn=8u wp=16u
+xbea1 dis_a_x bea1 VDD VSS drv_tg wn=1.2u wp=2.4u
+xbea2 bea1 bea2 VDD VSS drv_inv wn=2.5u wp=5u
+xbea3 bea2 DISA_N VDD VSS drv_inv wn=10u wp=11u
+xbdb1 dis_b_x bdb1 VDD VSS drv_inv wn=1.2u wp=2.4u
+xbdb2 bdb1 bdb2 VDD VSS drv_inv wn=2.5u wp=5u
+xbdb3 bdb2 DISB VDD VSS drv_inv wn=8u wp=16u
+xbeb1 dis_b_x beb1 VDD VSS drv_tg wn=1.2u wp=2.4u
+xbeb2 beb1 beb2 VDD VSS drv_inv wn=2.5u wp=5u
+xbeb3 beb2 DISB_N VDD VSS drv_inv wn=10u wp=11u
 
-* DUMP buffers, about 100 fF on DUMP and 50 fF on DUMP_B
-xbu1 dump_x bu1 VDD VSS drv_tg wn=1u wp=2u
-xbu2 bu1 bu2 VDD VSS drv_inv wn=2.5u wp=5u
-xbu3 bu2 DUMP VDD VSS drv_inv wn=9u wp=18u
-xbv1 dump_x bv1 VDD VSS drv_inv wn=0.5u wp=1u
-xbv2 bv1 bv2 VDD VSS drv_inv wn=1.5u wp=3u
-xbv3 bv2 DUMP_B VDD VSS drv_inv wn=5u wp=10u
-
-* PRE buffers, about 15 fF each
-* Both outputs fall fast and rise slowly, so the steering pair always has
-* one switch on and the mirror output never floats up.
-xbp1 pre_n bp1 VDD VSS drv_tg wn=1u wp=2u
-xbp2 bp1 PRE VDD VSS drv_inv wn=3u wp=1.2u
-xbp3 pre_n bp3 VDD VSS drv_inv wn=1u wp=2u
-xbp4 bp3 PRE_B VDD VSS drv_inv wn=3u wp=1.2u
+* DUMP buffers, about 100 fF on DUMP and 50 fF on DUMP_N
+xbua1 dmpa_b bua1 VDD VSS drv_inv wn=1u wp=2u
+xbua2 bua1 bua2 VDD VSS drv_inv wn=2.5u wp=5u
+xbua3 bua2 DUMPA VDD VSS drv_inv wn=9u wp=18u
+xbva1 dmpa_b bva1 VDD VSS drv_tg wn=0.5u wp=1u
+xbva2 bva1 bva2 VDD VSS drv_inv wn=1.5u wp=3u
+xbva3 bva2 DUMPA_N VDD VSS drv_inv wn=6u wp=3u
+xbub1 dmpb_b bub1 VDD VSS drv_inv wn=1u wp=2u
+xbub2 bub1 bub2 VDD VSS drv_inv wn=2.5u wp=5u
+xbub3 bub2 DUMPB VDD VSS drv_inv wn=9u wp=18u
+xbvb1 dmpb_b bvb1 VDD VSS drv_tg wn=0.5u wp=1u
+xbvb2 bvb1 bvb2 VDD VSS drv_inv wn=1.5u wp=3u
+xbvb3 bvb2 DUMPB_N VDD VSS drv_inv wn=6u wp=3u
 
 * wire loads
-xw1 c0 VSS cparasitic c=3f
-xw2 DIS VSS cparasitic c=10f
-xw3 DIS_B VSS cparasitic c=10f
-xw4 DUMP VSS cparasitic c=10f
-xw5 DUMP_B VSS cparasitic c=10f
-xw6 PRE VSS cparasitic c=5f
-xw7 PRE_B VSS cparasitic c=5f
-xw9 c2_b VSS cparasitic c=2f
-xw10 c3_n VSS cparasitic c=2f
+xw1 c0 VSS cparasitic c=5f
+xw2 DISA VSS cparasitic c=10f
+xw3 DISA_N VSS cparasitic c=10f
+xw4 DISB VSS cparasitic c=10f
+xw5 DISB_N VSS cparasitic c=10f
+xw6 DUMPA VSS cparasitic c=10f
+xw7 DUMPA_N VSS cparasitic c=10f
+xw8 DUMPB VSS cparasitic c=10f
+xw9 DUMPB_N VSS cparasitic c=10f
+xw10 PREA_N VSS cparasitic c=5f
+xw11 PREB_N VSS cparasitic c=5f
+xw12 AWAY_N VSS cparasitic c=5f
+xw13 c2_b VSS cparasitic c=2f
+xw14 c3_n VSS cparasitic c=2f
+xw15 q VSS cparasitic c=2f
 .ends pulse_driver
+
+* steering stage, Y = not (A and B)
+* 0.5 um PMOS channels slow the rising edge, so a switch turns off only
+* after the other one has turned on
+.subckt drv_steer A B Y VDD VSS wp=1.5u
+xna Y A m VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xnb m B VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_steer
+
+* latch, transparent while G is high, X = D and Q = not D
+.subckt drv_latch D X Q G G_B VDD VSS wn=1u wp=2u wo=1u
+xn X G D VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xp X G_B D VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xout X Q VDD VSS drv_inv wn={wo} wp={2*wo}
+* weak keeper, long channels so the pass gate overrides it
+xkn X Q VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkp X Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends drv_latch
 
 .subckt drv_inv A Y VDD VSS wn=0.5u wp=1u
 xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -123,6 +182,28 @@ xpa Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(w
 xpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 xpc Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends drv_nand3
+
+* Y = not ((A or B) and C)
+.subckt drv_oai21 A B C Y VDD VSS wn=2u wp=2u
+xna Y A m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb Y B m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnc m C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xpa p A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb Y B p VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpc Y C VDD VDD sg13_lv_pmos w={wp/2} l=0.13u as={wp*0.17u} ad={wp*0.17u} ps={wp+0.68u} pd={wp+0.68u}
+.ends drv_oai21
+
+* Y = not (A and B and C or D)
+.subckt drv_aoi31 A B C D Y VDD VSS wn=1.5u wp=2u
+xna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnb m1 B m2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnc m2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xnd Y D VSS VSS sg13_lv_nmos w={wn/3} l=0.13u as={wn*0.113u} ad={wn*0.113u} ps={2*(wn/3+0.34u)} pd={2*(wn/3+0.34u)}
+xpa p A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpb p B VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpc p C VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xpd Y D p VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends drv_aoi31
 
 .subckt drv_nor2 A B Y VDD VSS wn=0.5u wp=2u
 xna Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}

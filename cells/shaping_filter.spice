@@ -6,11 +6,12 @@
 .subckt shaping_filter IN ANT VSS
 
 * input shunt coil, also holds IN at VSS between pulses
-* values from a transient optimisation with the store and switches as source
-L1 IN n1 1.51n
-R1 n1 VSS 6.50
-* first series capacitor, 0.49 pF, small against C_S so little charge is shared
-XC2 IN mid cap_cmim w=18.1u l=18.1u
+* values from a transient optimisation with the store and switches as source,
+* then L1 and C2 moved for the second store's switch and dummies on IN
+L1 IN n1 1.35n
+R1 n1 VSS 5.81
+* first series capacitor, 0.55 pF, small against C_S so little charge is shared
+XC2 IN mid cap_cmim w=19.2u l=19.2u
 * middle shunt coil, sets the lower band edge with the capacitors
 L3 mid n3 3.05n
 R3 n3 VSS 13.13

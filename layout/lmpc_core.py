@@ -8,11 +8,11 @@ import klayout.db as db
 
 # Device sizes as in the netlists: (w per finger, l, fingers) in um, the netlist's w being their product
 SIZES = {
-    "store_cap_unit": (25.8, 25.8),  # XCS: four units, 51.6u x 51.6u in all
-    "pre": (4.0, 0.13, 2),  # XMPRE, XMAWAY
-    "dis": (7.0, 0.13, 16),  # XMDIS, with half-size dummies XMDISC1 and XMDISC2
-    "dump": (8.0, 0.13, 8),  # XMDUMP
-    "dump_dummy": (6.4, 0.13, 4),  # XMDUMPC
+    "store_cap_unit": (25.8, 25.8),  # XCA, XCB: four units each, 51.6u x 51.6u in all
+    "pre": (4.0, 0.13, 2),  # XMPREA, XMPREB, XMAWAY
+    "dis": (7.0, 0.13, 16),  # XMDISA, XMDISB, with half-size dummies XMDIS?C and XMDIS?O
+    "dump": (8.0, 0.13, 8),  # XMDUMPA, XMDUMPB
+    "dump_dummy": (7.4, 0.13, 4),  # XMDUMPAC, XMDUMPBC
     "enp": (1.0, 0.13, 1),  # xmenp
     "enn": (0.5, 0.13, 1),  # xmenn
     "mirror": (7.3, 2.2, 2),  # one unit of xmdiode or xmout0..5, two units each
@@ -52,10 +52,10 @@ TRIM_SEGMENTS = [
 # schematic with 25 um pieces, against 0.7 % with 50 um pieces, which cost 25 um more height.
 PIECE_MAX = 25.0
 
-PORTS = ["VDD", "VSS", "VREF", "REF_EN", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "OUT", "PRE", "PRE_B", "DIS", "DIS_B",
-         "DUMP", "DUMP_B"]
+PORTS = ["VDD", "VSS", "VREF", "REF_EN", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "OUT", "PREA_N", "PREB_N", "AWAY_N",
+         "DISA", "DISA_N", "DISB", "DISB_N", "DUMPA", "DUMPA_N", "DUMPB", "DUMPB_N"]
 TRACK_SPACE = 0.3
-WIDE = {"VSS": 1.2, "VDD": 0.8, "OUT": 1.6, "store": 1.6, "ip": 0.6}
+WIDE = {"VSS": 1.2, "VDD": 0.8, "OUT": 1.6, "csa": 1.6, "csb": 1.6, "ip": 0.6}
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -270,31 +270,40 @@ def trim_array(row, x, y):
 # Capacitors
 
 def store_caps(y_top, x0):
-    """Two rows of two units, with the plate bus between the rows. Returns (bottom, bus end)."""
+    """Two rows of four units, A B A B over B A B A, with the plate buses between the rows. Returns (bottom, bus ends)."""
     side, _ = SIZES["store_cap_unit"]
     gap = 1.2
     pitch = side + gap
     channel = 10.0
     upper = y_top - side
     lower = upper - channel - side
+    rows = [(upper, "ABAB"), (lower, "BABA")]
     bus_y = lower + side + channel / 2
-    right = x0 + 2 * pitch
-    for row_y in (upper, lower):
-        for index in range(2):
+    right = x0 + 4 * pitch
+    for row_y, pattern in rows:
+        for index, store in enumerate(pattern):
             cx = x0 + index * pitch
             pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, cx, row_y)
-            facing = row_y if row_y == upper else row_y + side  # the plate edge that faces the bus
+            facing = row_y if row_y == upper else row_y + side  # the plate edge that faces the buses
             toward = -1 if row_y == upper else 1
             tab_x = cx + side / 2
             # Overlap the plate by 2 um: Magic left a plate open whose tab only touched its edge
             inside = facing - toward * 2.0
-            rect("TopMetal1", tab_x - 1.5, inside, tab_x + 1.5, bus_y)
+            if store == "A":
+                rect("TopMetal1", tab_x - 1.5, inside, tab_x + 1.5, bus_y)
+            else:
+                stub = facing + toward * 1.1
+                rect("TopMetal1", tab_x - 1.2, inside, tab_x + 1.2, stub + toward * 1.0)
+                via("TopMetal1", "TopMetal2", tab_x, stub)
+                rect("TopMetal2", tab_x - 1.5, stub, tab_x + 1.5, bus_y)
     # Merge the bottom plates into one VSS sheet
     rect("Metal5", x0 - 0.6, lower - 0.6, right - gap + 0.6, y_top + 0.6)
-    # Run the bus out to the right edge
+    # Run the buses out to the right edge. They lie on top of each other, so TopMetal1 stops short of the B drop.
     rect("TopMetal1", x0, bus_y - 1.2, right + 1.6, bus_y + 1.2)
+    rect("TopMetal2", x0, bus_y - 1.2, right + 7.0, bus_y + 1.2)
     stack("Metal4", "TopMetal1", right + 0.5, bus_y)
-    return lower - 0.6, (right + 0.5, bus_y)
+    stack("Metal4", "TopMetal2", right + 5.5, bus_y)
+    return lower - 0.6, {"csa": (right + 0.5, bus_y), "csb": (right + 5.5, bus_y)}
 
 
 # Floor plan, built from the top down
@@ -323,34 +332,38 @@ def open_channel(row, top_y):
     return top_y - height
 
 
-# Place the store's unit capacitors
-print("placing the store capacitor")
+# Place the stores' unit capacitors
+print("placing the store capacitors")
 cursor = 0.0
 X0 = 4.0
-cap_bottom, cap_end = store_caps(cursor, X0)
+cap_bottom, cap_ends = store_caps(cursor, X0)
+cursor = cap_bottom - 3.0
 
-# Place the discharge and dump switches with their dummies, then the steering switches in their own well on IP.
-# The row sits beside the capacitor, right of its plate bus, with its channel just below the capacitor's bottom.
+# Place the discharge and dump switches with their dummies, then the steering switches in their own well on IP
 print("placing the store switches")
-y = cap_bottom + 1.2
-switch_start = cap_end[0] + 5.5
+height = max(SIZES[key][0] for key in ("dis", "dump", "dump_dummy", "pre"))
+y = cursor - height - 1.2
 # Derive the dummies and the stripes from the size table
 SIZES["dis_dummy"] = SIZES["dis"][:2] + (SIZES["dis"][2] // 2,)
 dis_pairs = SIZES["dis"][2] // 2
 dump_pairs = SIZES["dump"][2] // 2
 dummy_fingers = SIZES["dis_dummy"][2]
-switches = [
-    ("dump", ["VSS", "store"] * dump_pairs + ["VSS"], ["DUMP"]),
-    ("dump_dummy", ["store"] * (SIZES["dump_dummy"][2] + 1), ["DUMP_B"]),
-    ("dis_dummy", ["store"] * (dummy_fingers + 1), ["DIS_B"]),
-    ("dis", ["store", "OUT"] * dis_pairs + ["store"], ["DIS"]),
-    ("dis_dummy", ["OUT"] * (dummy_fingers + 1), ["DIS_B"]),
-]
-right = row_of("store", "nmos", y, switch_start, switches)
-ptap("store", switch_start - 2.0, right + 1.0, y - 2.0)
+switches = []
+for store, gate_suffix in (("csa", "A"), ("csb", "B")):
+    dump = ("dump", ["VSS", store] * dump_pairs + ["VSS"], ["DUMP" + gate_suffix])
+    dump_dummy = ("dump_dummy", [store] * (SIZES["dump_dummy"][2] + 1), ["DUMP" + gate_suffix + "_N"])
+    store_dummy = ("dis_dummy", [store] * (dummy_fingers + 1), ["DIS" + gate_suffix + "_N"])
+    discharge = ("dis", [store, "OUT"] * dis_pairs + [store], ["DIS" + gate_suffix])
+    out_dummy = ("dis_dummy", ["OUT"] * (dummy_fingers + 1), ["DIS" + gate_suffix + "_N"])
+    group = [dump, dump_dummy, store_dummy, discharge, out_dummy]
+    # Mirror store B, so that the two OUT dummies meet in the middle
+    switches += group if store == "csa" else group[::-1]
+right = row_of("store", "nmos", y, X0 + 8.0, switches)
+ptap("store", X0 + 6.0, right + 1.0, y - 2.0)
 steering = [
-    ("pre", ["ip", "store", "ip"], ["PRE_B"]),
-    ("pre", ["ip", "VSS", "ip"], ["PRE"]),
+    ("pre", ["ip", "csa", "ip"], ["PREA_N"]),
+    ("pre", ["ip", "VSS", "ip"], ["AWAY_N"]),
+    ("pre", ["ip", "csb", "ip"], ["PREB_N"]),
 ]
 well = right + 2.4
 right = row_of("store", "pmos", y, well + 2.4, steering)
@@ -457,8 +470,8 @@ def spread(net):
 
 # Give each net that spans rows a Metal5 column near its pins, clear of the compensation capacitor
 print("routing")
-column_x = {"store": cap_end[0], "VSS": X0 + 1.0}
-column_top = {"store": cap_end[1], "VSS": cap_bottom + 2.0}
+column_x = {"csa": cap_ends["csa"][0], "csb": cap_ends["csb"][0], "VSS": X0 + 1.0}
+column_top = {"csa": cap_ends["csa"][1], "csb": cap_ends["csb"][1], "VSS": cap_bottom + 2.0}
 taken = list(column_x.values())
 for net in sorted(pins, key=lambda net: -len(spread(net))):
     if net in column_x or len(spread(net)) < 2:

@@ -23,7 +23,7 @@ module argpulsetrim_model #(
 
     // Parameters of one corner, from the block runs
     real c_s;          // store capacitance seen by I_P (F)
-    real t_window;     // reset window lost from each precharge (s)
+    real t_lost;       // precharge time lost to the steering at each edge (s)
     real t_settle;     // reference settling to 1 % (s)
     real t_guard;      // stopped-clock guard of the driver (s)
     real v_high;       // V_C of the large single pulse (V)
@@ -56,7 +56,7 @@ module argpulsetrim_model #(
             if (line.len() < 2 || line[0] == "#") continue;
             count = $sscanf(line, "%s", key);
             if (key == "c_s") count = $sscanf(line, "%s %g", key, c_s);
-            else if (key == "t_window") count = $sscanf(line, "%s %g", key, t_window);
+            else if (key == "t_lost") count = $sscanf(line, "%s %g", key, t_lost);
             else if (key == "t_settle") count = $sscanf(line, "%s %g", key, t_settle);
             else if (key == "t_guard") count = $sscanf(line, "%s %g", key, t_guard);
             else if (key == "v_high") count = $sscanf(line, "%s %g", key, v_high);
@@ -93,9 +93,9 @@ module argpulsetrim_model #(
     end
 
     // Store voltage after a precharge of one symbol
-    //   V_C = I_P(code) (T_b - t_window) / C_S
+    //   V_C = I_P(code) (T_b - t_lost) / C_S
     function automatic real store_voltage(input real period, input int code);
-        return i_p[code] * (period - t_window) / c_s;
+        return i_p[code] * (period - t_lost) / c_s;
     endfunction
 
     // One component of a spectrum at f, interpolated on the grid
@@ -234,12 +234,12 @@ module argpulsetrim_model #(
         charge = 0.0;
         charging = (HOLD === 1'b0);
         if (charging) begin
-            t_start = (last_edge >= 0.0 && last_edge + t_window > now()) ? last_edge + t_window : now();
+            t_start = (last_edge >= 0.0 && last_edge + t_lost > now()) ? last_edge + t_lost : now();
             t_charged = t_start;
         end
     end
 
-    // Fire at each rising edge, then start the next precharge after the window
+    // Fire at each rising edge, and start the other store's precharge
     always @(posedge CLK) begin
         accumulate();
         if (SEND === 1'b1 && HOLD === 1'b0 && charging && last_edge >= 0.0 && now() - last_edge <= t_guard) begin
@@ -252,7 +252,7 @@ module argpulsetrim_model #(
         last_edge = now();
         charge = 0.0;
         charging = (HOLD === 1'b0);
-        t_start = now() + t_window;
+        t_start = now() + t_lost;
         t_charged = t_start;
     end
 

@@ -33,8 +33,10 @@ PRR_COUNT = 24
 # Stopped-clock guard of the driver at tt
 T_GUARD = 43e-9
 
+STORE_PORTS = "prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n"
 WIRES = [("send", 5), ("hold", 5), ("ref_en", 5), ("trim3", 3), ("trim2", 3), ("trim1", 3), ("trim0", 3),
-         ("pre", 8), ("pre_b", 8), ("dis", 15), ("dis_b", 15), ("dump", 15), ("dump_b", 15), ("out", 20)]
+         ("prea_n", 8), ("preb_n", 8), ("away_n", 8), ("disa", 15), ("disa_n", 15), ("disb", 15), ("disb_n", 15),
+         ("dumpa", 15), ("dumpa_n", 15), ("dumpb", 15), ("dumpb_n", 15), ("out", 20)]
 
 
 def code_deck(path, header):
@@ -87,8 +89,8 @@ def block_deck(path, header, netlist):
         "vsend send_s 0 pwl(0 0 {tstart+(lead-0.5)*tb} 0 {tstart+(lead-0.5)*tb+50p} {vsup}"
         " {tstart+(lead+0.5)*tb} {vsup} {tstart+(lead+0.5)*tb+50p} 0)",
         "rsend send_s send 50",
-        "xdriver clk send hold vdd 0 pre pre_b dis dis_b dump dump_b pulse_driver",
-        "xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out pre pre_b dis dis_b dump dump_b lmpc_core",
+        f"xdriver clk send hold vdd 0 {STORE_PORTS} pulse_driver",
+        f"xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out {STORE_PORTS} lmpc_core",
         "xfilter out ant 0 shaping_filter",
     ]
     # Load the nets between the blocks as the macro does
@@ -116,20 +118,20 @@ def code_sweep(spice, folder, vdd, temp):
     return currents
 
 
-def store_node():
-    """The store's net: flattened by the extraction, hierarchical in the schematic."""
+def store_nodes():
+    """The stores' nets: flattened by the extraction, hierarchical in the schematic."""
     with open(os.environ["SIGNOFF_NETLIST"]) as stream:
-        drawn = "xstore_cs" in stream.read()
-    return "v(xcore.xstore_cs)" if drawn else "v(xcore.xstore.cs)"
+        drawn = "xstore_csa" in stream.read()
+    return [f"v(xcore.xstore_cs{name})" if drawn else f"v(xcore.xstore.cs{name})" for name in "ab"]
 
 
-def single_pulse(spice, store, rate, code, ipon, vdd, temp):
-    """One run of the blocks; returns (t, v(ant), v(cs), firing edge, edge before it)."""
+def single_pulse(spice, stores, rate, code, ipon, vdd, temp):
+    """One run of the blocks; returns (t, v(ant), the higher store voltage, firing edge, edge before it)."""
     period = 1e-6 / rate
     lead, tail = SINGLE[rate]["lead"], SINGLE[rate]["tail"]
     bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
     tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, **bits}, temp)
-    spice.command(f"save v(ant) v(clk) {store}")
+    spice.command(f"save v(ant) v(clk) {' '.join(stores)}")
     stop = CLOCK_START + (lead + tail) * period
     started = time.process_time()
     said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {min(period / 10, 50e-12):.4g}")
@@ -140,7 +142,8 @@ def single_pulse(spice, store, rate, code, ipon, vdd, temp):
         raise SpiceError(f"only {len(clock)} clock edges in the single-pulse run")
     print(f"model: single pulse at {rate} Mpps, I_P {'on' if ipon else 'off'}: {len(t)} points in "
           f"{time.process_time() - started:.0f} s", flush=True)
-    return t, spice.vector("v(ant)"), spice.vector(store), clock[lead], clock[lead - 1]
+    stored = np.maximum(*(spice.vector(store) for store in stores))
+    return t, spice.vector("v(ant)"), stored, clock[lead], clock[lead - 1]
 
 
 def window(t, v, start):
@@ -164,11 +167,11 @@ def block_runs(spice, folder, code, vdd, temp):
     path = os.path.join(folder, "single.sp")
     block_deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     spice.load(path)
-    store = store_node()
+    stores = store_nodes()
     found = {}
     for rate in SINGLE:
-        on = single_pulse(spice, store, rate, code, 1, vdd, temp)
-        off = single_pulse(spice, store, rate, code, 0, vdd, temp)
+        on = single_pulse(spice, stores, rate, code, 1, vdd, temp)
+        off = single_pulse(spice, stores, rate, code, 0, vdd, temp)
         v_c = store_peak(on[0], on[2], on[3])
         if not v_c > 0.005:
             raise SpiceError(f"the store reached only {v_c * 1e3:.2f} mV at {rate} Mpps")
@@ -190,16 +193,16 @@ def block_runs(spice, folder, code, vdd, temp):
 
 
 def write_parameters(path, corner, currents, code, found, fixed_one, fixed_zero, settle):
-    """Parameter file of the model: C_S and the window from the two store voltages."""
+    """Parameter file of the model: C_S and the lost precharge time from the two store voltages."""
     high, low = found[50], found[1000]
     period_high, period_low = 1 / 50e6, 1 / 1000e6
     current = currents[code]
 
-    # V_C = I_P (T_b - t_window) / C_S at both rates
+    # V_C = I_P (T_b - t_lost) / C_S at both rates
     c_s = current * (period_high - period_low) / (high["v_c"] - low["v_c"])
-    t_window = period_high - high["v_c"] * c_s / current
+    t_lost = period_high - high["v_c"] * c_s / current
     lines = [f"# argpulsetrim model parameters at {corner}, written by scripts/model_bench.py",
-             f"c_s {c_s:.6g}", f"t_window {t_window:.6g}", f"t_settle {settle:.6g}", f"t_guard {T_GUARD:.6g}",
+             f"c_s {c_s:.6g}", f"t_lost {t_lost:.6g}", f"t_settle {settle:.6g}", f"t_guard {T_GUARD:.6g}",
              f"v_high {high['v_c']:.6g}", f"v_low {low['v_c']:.6g}"]
     lines += [f"i_p {code} {value:.6g}" for code, value in enumerate(currents)]
     lines.append(f"grid {GRID[0]:.6g} {GRID[1]:.6g}")
@@ -208,10 +211,11 @@ def write_parameters(path, corner, currents, code, found, fixed_one, fixed_zero,
         lines.append("g " + " ".join(f"{value.real:.5e} {value.imag:.5e}" for value in values))
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")
-    print(f"model: C_S {c_s * 1e12:.3f} pF, window {t_window * 1e12:.0f} ps, wrote {path}", flush=True)
+    print(f"model: C_S {c_s * 1e12:.3f} pF, {t_lost * 1e12:.0f} ps lost from each precharge, wrote {path}",
+          flush=True)
     print(f"c_s_pf = {c_s * 1e12:.5g}")
-    print(f"t_window_ps = {t_window * 1e12:.5g}")
-    return c_s, t_window
+    print(f"t_lost_ps = {t_lost * 1e12:.5g}")
+    return c_s, t_lost
 
 
 def run_model(folder, params, code):

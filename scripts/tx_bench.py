@@ -16,12 +16,10 @@ from spice_session import Session, SpiceError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Tester target at 50 Mpps, 27 C and 1.2 V, set at the centre of the corner spread
-V_TARGET = 0.280
+V_TARGET = 0.220
 # Antenna energy of one pulse of that die in one 50 Mpps symbol (J)
-ENERGY_50 = 4.4e-14
-# Reset window lost from every precharge at tt (s)
-RESET_WINDOW = 0.4e-9
-STORES = 1
+ENERGY_50 = 3.0e-14
+STORES = 2
 
 CLOCK_START = 450e-9
 EN_RISE = 170e-9
@@ -186,7 +184,7 @@ def measure(vectors, period, count, vdd):
     peak, peak_hz = psd.band_peak(freqs, density, 3.1e9, 10.6e9)
     gps, _ = psd.band_peak(freqs, density, 0.96e9, 1.61e9)
     energies = psd.store_energies(g1, g0, dt)
-    expected = ENERGY_50 * ((period - RESET_WINDOW) / (20e-9 - RESET_WINDOW)) ** 2
+    expected = ENERGY_50 * (period / 20e-9) ** 2
     errors, _ = psd.symbol_errors(t, ant, start, period, bits, expected, span, stores=STORES, skip=skip)
 
     # Take power and margins over the measured symbols
@@ -292,8 +290,7 @@ def main(argv=None):
             print(f"symbol_errors_{rate} = {figures['errors']}")
             print(f"send_margin_{rate}_ps = {figures['send_margin_ps']:.4g}")
             print(f"mirror_headroom_{rate}_mv = {figures['mirror_headroom_mv']:.4g}")
-            if STORES > 1:
-                print(f"store_imbalance_{rate}_db = {figures['store_imbalance_db']:.4f}")
+            print(f"store_imbalance_{rate}_db = {figures['store_imbalance_db']:.4f}")
             print(f"pulse_energy_{rate}_fj = {figures['pulse_energy_fj']:.4g}")
         print(f"symbol_errors = {errors}")
     except (SpiceError, ValueError) as error:

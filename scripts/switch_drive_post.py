@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Switch drive bench figures"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import psd  # noqa: E402
+import trim_ratios  # noqa: E402
+
+CODES = (15, 1)
+PULSES = (370e-9, 390e-9)
+PERIOD = 20e-9
+
+
+def pulse_energy(folder, code):
+    """In-band antenna energy of the pulses that fire at PULSES, in V^2 s / ohm."""
+    t, antenna = psd.read_wrdata(os.path.join(folder, f"switch_drive_{code}_ant.txt"))
+    if t[-1] < PULSES[-1] + PERIOD:
+        raise ValueError(f"code {code}: the record ends at {t[-1] * 1e9:.1f} ns")
+    dt, count = psd.grid_step(PERIOD)
+    energies = []
+    for start in PULSES:
+        _, samples = psd.resample(t, antenna, dt, start=start, stop=start + count * dt)
+        spectrum = np.fft.rfft(samples[:count]) * dt
+        freqs = np.fft.rfftfreq(count, dt)
+        band = (freqs >= psd.UWB_BAND[0]) & (freqs <= psd.UWB_BAND[1])
+        energies.append(2 * np.sum(np.abs(spectrum[band]) ** 2) * (freqs[1] - freqs[0]) / psd.R_LOAD)
+    return float(np.mean(energies))
+
+
+def deck_figures(folder):
+    """The overdrive and gate stress that the deck printed for each code."""
+    figures = {}
+    with open(os.path.join(folder, "run.log")) as stream:
+        for line in stream:
+            match = re.match(r"^(overdrive|gate_stress)_(\d+) = (\S+)$", line.strip())
+            if match:
+                figures[(match[1], int(match[2]))] = float(match[3])
+    for code in CODES:
+        for name in ("overdrive", "gate_stress"):
+            if (name, code) not in figures or not math.isfinite(figures[(name, code)]):
+                raise ValueError(f"the deck printed no {name} for code {code}")
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = deck_figures(folder)
+        high, low = (pulse_energy(folder, code) for code in CODES)
+        ratio = trim_ratios.CODE_RATIO[CODES[0]] / trim_ratios.CODE_RATIO[CODES[1]]
+    except (OSError, ValueError) as error:
+        print(f"switch_drive_post: {error}", file=sys.stderr)
+        return 1
+
+    # Compare the energy per V_C^2 of the largest and a small store voltage
+    compression = 10 * math.log10(low * ratio ** 2 / high)
+    print(f"switch_drive_post: in-band energy {high * 1e15:.4g} fJ at code {CODES[0]}, "
+          f"{low * 1e15:.4g} fJ at code {CODES[1]}, current ratio {ratio:.4f}")
+    print(f"compression_db = {compression:.4f}")
+    print(f"overdrive_v = {figures[('overdrive', CODES[0])]:.4f}")
+    print(f"gate_stress_v = {max(figures[('gate_stress', code)] for code in CODES):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

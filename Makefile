@@ -64,6 +64,8 @@ crossings-table:
 	    --note "The block benches run at fixed trim codes (code 8, and also 0 and 15 in the reference benches), without a trim run." \
 	    --row "start_after_one|Store start after a one, 1 Gpps|-1 to 1 mV" \
 	    --row "start_after_zero|Store start after a zero, 1 Gpps|-1 to 1 mV" \
+	    --row "precharge_time|Precharge of a store over I_P T_b, 1 Gpps|at least 0.9" \
+	    --row "store_balance|V_C of C_A over C_B, 1 Gpps|0.98 to 1.02" \
 	    --row "gps_rejection|Ladder rejection at 1.61 GHz|at least 33 dB" \
 	    --row "reference_phase_margin|Reference phase margin|at least 45 deg" \
 	    --row "reference_output_margin|OTA output margin|at least 50 mV" \
@@ -89,6 +91,10 @@ RESULT_ROWS := \
 	--row "reference_startup|Reference settling to 1 %|at most 300 ns|schematic" \
 	--row "trim_span|Trim span|at least 9 dB|schematic" \
 	--row "trim_step|Largest trim step|at most 1 dB|schematic" \
+	--row "precharge_time|Precharge of a store over I_P T_b, 1000 Mpps|at least 0.9|schematic, core extracted" \
+	--row "store_balance|V_C of C_A over C_B, 1000 Mpps|0.98 to 1.02|schematic, core extracted" \
+	--row "switch_overdrive|Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps|at least 0.3 V|schematic, core extracted" \
+	--row "switch_compression|Energy per V_C^2, code 1 over code 15, 50 Mpps|at most 1 dB|schematic, core extracted" \
 	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB|schematic, core extracted"
 NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
 MODEL_ROWS := \

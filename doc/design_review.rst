@@ -190,11 +190,12 @@ Third review
 
 The first cut was run at the three corners, which showed M1 to M3. The plan
 then moved to two stores fired in turns, and the revised plan was read again
-from the requirements alone, which gave V1 to V5. The two-store circuits were
-built and measured, but their step pulse came out 5 to 7 dB weaker than the
-plan assumed (design notes, two stores in turns), so this release keeps the
-single store. Cases that only the two-store design fixes stay open and are
-listed in ``signoff/pending``.
+from the requirements alone, which gave V1 to V5. The plan's step pulse, with
+the discharge switch held closed until the falling edge, was built and came
+out 5 to 7 dB too weak (design notes, two stores in turns). The design now
+has the two stores in turns, each fired through the first cut's window, so
+the fixes that rest on the step (V2, and the slow opening of V3) are not
+built. Cases that stay open are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,16 +211,19 @@ listed in ``signoff/pending``.
        69 % of the symbol at 1 Gpps, depending on the corner, so V_C is not
        proportional to T_b.
      - serious
-     - Open. Two stores in turns remove the window, but their pulse is too
-       weak as built.
-     - rows ``psd_peak_1000`` at every corner
+     - Two stores in turns, each charged from one rising edge to the next
+       and fired and dumped during the symbol after. A store now takes 0.96
+       to 0.99 of I_P T_b at 1 Gpps.
+     - ``pulse``, rows ``precharge_time`` and ``store_balance``; rows
+       ``psd_peak_1000`` at every corner
    * - M2
      - The tester figure at code 8 spans 5.6 dB from ss to ff, while the trim
        spans 4 dB of PSD, so the ss die saturates the trim.
      - serious
      - Trim of 9.1 dB of PSD in near-geometric steps of at most 0.93 dB.
        ``scripts/trim.py`` rejects a die that no code brings within one step
-       of the target.
+       of the target. The target is set where the ss die trims to its top
+       code.
      - ``reference_codes``, rows ``trim_span``, ``trim_step`` and
        ``trim_monotonic``; ``tests/test_trim.py``; ``tx`` prints
        ``trim_code``
@@ -227,44 +231,48 @@ listed in ``signoff/pending``.
      - The ss die loses about 6 dB from 27 C and 1.2 V to -40 C and 1.08 V,
        because the driver's window timing shapes the pulse.
      - serious
-     - The model bench traced most of the loss to the discharge switch, which
-       has almost no overdrive at the peak of a large pulse (case V4). The
-       switch was doubled to 112 um, with the wider trim.
+     - Partly open. The window still shapes the pulse, and the ss die still
+       loses about 3.5 dB there. The 112 um switch, the wider trim and a
+       target at which the ss die uses its top code keep it above the floor.
      - rows ``psd_peak_50`` and ``tx_sends`` at slow; ``model`` prints
        ``vpp_per_volt_50`` and ``vpp_per_volt_1000``
    * - V1
      - The SEND latch passes the next bit while a store still fires, so a
        driver that reads SEND during the pulse closes DUMP early.
      - serious
-     - The driver now holds SEND in a latch that is transparent while CLK
-       is low, and tx_control registers SEND on the rising edge, so the bit
-       of an edge holds through its window. The flow constrains SEND with the
-       driver's measured setup and hold.
+     - The driver holds SEND in a latch that is transparent while CLK is
+       low, and tx_control registers SEND on the rising edge, so the bit of
+       an edge holds through its window. The firing store is named by the
+       toggle's master latch, which is also closed while CLK is high. The
+       flow constrains SEND with the driver's measured setup and hold.
      - ``send_setup`` (setup and hold at the driver), ``logic`` (SEND moves
        only in the high phase), ``flow``, rows ``flow_setup`` and
        ``flow_hold``; ``pulse`` prints ``send_errors``
    * - V2
      - A discharge opening timed by gate delays depends on the corner.
      - serious
-     - Open, as M3.
+     - Open. The opening from the falling edge belongs to the step pulse,
+       which was too weak. The window is timed by gate delays.
      - rows ``psd_peak_50`` at slow
    * - V3
      - The closing edge's charge rivals the signal at 1 Gpps, so the dummies
        must switch within about 2 ps of the switch.
      - serious
-     - Open. The two-store driver with one last stage and a matched split
-       still left the dummy edge 15 to 36 ps late, and the margin was
-       -1.4 dB at tt.
+     - Open. Each switch and its dummies have their own buffers, and the
+       margin is 4.1 dB at tt with two stores, where V_C at 1 Gpps is
+       larger than with one.
      - ``feedthrough``, row ``feedthrough_margin``
    * - V4
      - At slow, 50 Mpps and the highest V_C, the discharge switch has almost
        no overdrive at the OUT peak.
      - serious
-     - Open as planned. The first lift scheme held the gate at VDD through
-       the OUT peak and gained nothing. The switch was doubled instead, which
-       conducts more at the same small overdrive, at the cost of twice the
-       gate charge (case V3). The overdrive itself is not measured.
-     - rows ``psd_peak_50`` and ``tx_sends`` at slow
+     - The gate is not bootstrapped: DIS rises more slowly than OUT reaches
+       its peak, so a pull-up that lets go of the gate cannot do so before
+       the peak (design notes). With the window, the dump ends the pulse
+       while OUT is at about 0.21 V, which leaves 0.31 V of overdrive at
+       slow and code 15.
+     - ``switch_drive``, rows ``switch_overdrive`` and
+       ``switch_compression``
    * - V5
      - EN rises with CLK running, and HOLD ends long before the reference
        has settled, so the first pulses go out weak.

@@ -15,10 +15,11 @@ from spice_session import Session, SpiceError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Tester target at 50 Mpps, 27 C and 1.2 V, set at the centre of the corner spread
-V_TARGET = 0.220
-# Antenna energy of one pulse of that die in one 50 Mpps symbol (J)
-ENERGY_50 = 3.0e-14
+# Tester target at 50 Mpps, 27 C and 1.2 V, near the centre of the corner spread and
+# where the ss die trims to its top code
+V_TARGET = 0.235
+# Antenna energy of one pulse of the typical die at code 8 in one 50 Mpps symbol (J)
+ENERGY_50 = 2.6e-14
 STORES = 2
 
 CLOCK_START = 450e-9
@@ -185,7 +186,9 @@ def measure(vectors, period, count, vdd):
     gps, _ = psd.band_peak(freqs, density, 0.96e9, 1.61e9)
     energies = psd.store_energies(g1, g0, dt)
     expected = ENERGY_50 * (period / 20e-9) ** 2
-    errors, _ = psd.symbol_errors(t, ant, start, period, bits, expected, span, stores=STORES, skip=skip)
+    # Decide the bits with one response for both stores: the two-store fit is not unique per store
+    # away from the line frequencies, and the stores' pulses differ by a few percent only
+    errors, _ = psd.symbol_errors(t, ant, start, period, bits, expected, span, stores=1, skip=skip)
 
     # Take power and margins over the measured symbols
     first = LATENCY + skip

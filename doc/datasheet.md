@@ -1,6 +1,6 @@
 # argpulsetrim datasheet
 
-argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-off keyed pulses in the 3.1 to 10.6 GHz band at 50 Mpps to 1 Gpps from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A constant current I_P charges a 4 pF storage capacitor C_S between two clock edges, so the store voltage V_C grows with the symbol period, and each line of the OOK spectrum carries nearly the same power at every pulse repetition rate (PRR). No loop is needed. One 4-bit trim code, found once on your production tester, sets the level for the life of the die.
+argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2. It sends on-off keyed pulses in the 3.1 to 10.6 GHz band at 50 Mpps to 1 Gpps from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). A constant current I_P charges one of two 4 pF storage capacitors, C_A or C_B, from one rising clock edge to the next, so the store voltage V_C grows with the symbol period, and each line of the OOK spectrum carries nearly the same power at every pulse repetition rate (PRR). No loop is needed. One 4-bit trim code, found once on your production tester, sets the level for the life of the die.
 
 The macro contains the control logic (tx_control), the pulse driver, the drawn core (lmpc_core: the energy store and its precharge reference) and a fifth-order LC high-pass ladder with a trap under the GPS band. You connect ANT to a 50 ohm antenna through the pad.
 
@@ -20,9 +20,9 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. At every rising edge the driver steers I_P away from C_S. For a one, the discharge switch joins C_S to the ladder for about 170 ps, and the dump switch then grounds C_S while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, C_S is only dumped. About 0.4 ns after the edge (at the typical corner) I_P returns to C_S for the next symbol. This reset window is lost from every precharge, so at 1 Gpps V_C is about 60 % of I_P T_b / C_S.
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until the falling edge, so the CLK high time must be at least the 400 ps of a 40 % duty cycle at 1 Gpps. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps (pulse bench), so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 %.
 
-The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets C_S charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
+The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets a store charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
 The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P. The trim resistor combines rhigh and rsil in every segment, so that their temperature coefficients cancel. The reference starts from any code within 300 ns, with an overshoot under 1 %.
 
@@ -31,7 +31,7 @@ The precharge reference forces VREF across a trim resistor through an OTA and an
 1. Apply reset, then write code 8 (TRIM_WE with TRIM_D = 8). The register resets to 8, but transmission stays blocked until a write has happened.
 2. At 27 C and 1.2 V, raise EN, wait 300 ns, then send all ones at 50 Mpps.
 3. Measure the peak-to-peak antenna voltage over the pulses after the third (`Vpp8`).
-4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.280`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.280 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
+4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.235`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.235 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in your nonvolatile memory, and write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
 The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.280 V target put the typical die on code 12, the fast die on code 9 and the slow die on code 15.
@@ -44,7 +44,7 @@ Every PSD figure is computed from the antenna voltage of a transistor-level tran
 
 ## Model
 
-`model/argpulsetrim_model.sv` is a real-number SystemVerilog model of the macro. It maps the PRR and the trim code to V_C = I_P(code) (T_b - t_w) / C_S, where t_w is the reset window, and to the pulse spectra G1 = V_C H(f; V_C) + F1 for a one and G0 = F0 for a zero. F1 and F0 are the fixed pulses that the switches add with I_P off. H is taken at two store voltages and interpolated, because the discharge switch compresses the large pulses of low PRRs. The model forms the PSD peak in 1 MHz bins exactly as `scripts/psd.py` does. Its clocked port turns SEND, HOLD, REF_EN and TRIM into one pulse energy per symbol, with the reference's settling and the stopped-clock guard, and the logic testbench runs tx_control's RTL against it. The model does not limit V_C at the mirror's compliance, so it holds only for clock stops shorter than the guard.
+`model/argpulsetrim_model.sv` is a real-number SystemVerilog model of the macro. It maps the PRR and the trim code to V_C = I_P(code) (T_b - t_l) / C_S, where t_l is the precharge time lost to the steering at each edge, and to the pulse spectra G1 = V_C H(f; V_C) + F1 for a one and G0 = F0 for a zero. F1 and F0 are the fixed pulses that the switches add with I_P off. H is taken at two store voltages and interpolated, because the discharge switch compresses the large pulses of low PRRs. The model forms the PSD peak in 1 MHz bins exactly as `scripts/psd.py` does. Its clocked port turns SEND, HOLD, REF_EN and TRIM into one pulse energy per symbol, with the reference's settling and the stopped-clock guard, and the logic testbench runs tx_control's RTL against it. The model does not limit V_C at the mirror's compliance, so it holds only for clock stops shorter than the guard.
 
 The `model` bench takes the parameters at each corner from block runs: the reference's code sweep (I_P for every code, schematic), single pulses of the driver, the extracted core and the ladder at 50 Mpps and 1 Gpps with I_P on and off, and the trim run. It then runs the trimmed macro at 200 Mpps, runs the model in Icarus over 24 PRRs from 50 Mpps to 1 Gpps, and compares the two at 200 Mpps.
 
@@ -117,7 +117,7 @@ Run: signoff run signoff/lmpc_core.toml in the same .ci/run. The core runs at fi
 
 ### Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the pulse-to-pulse noise is an estimate from a `.noise` run of the reference at code 8 (the `reference_noise` bench). Its output noise, integrated over one symbol with the symbol's sinc window, gives the charge noise on C_S. In the CI run named in the tables, at tt and code 8 (I_P = 112 uA), the I_P noise integrated from 1 kHz to 10 GHz is 513 nA rms, and the charge of one symbol varies by 856 ppm rms at 50 Mpps and 1301 ppm rms at 1 Gpps (1337 ppm at slow, 1251 ppm at fast, row `pulse_noise`). That is about 0.01 dB of pulse amplitude, far under the 1 dB trim step, and the continuous spectrum that it adds lies more than 80 dB under the lines in a 1 MHz bin. A hand run of the same deck that listed each device's share put most of it at 1 Gpps in the mirror outputs and the OTA, and at 50 Mpps in the OTA and the 1/f noise of the trim resistors. The estimate loads the reference with the store's away switch, which is counted, while the discharge and dump switches and the driver are not.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the pulse-to-pulse noise is an estimate from a `.noise` run of the reference at code 8 (the `reference_noise` bench). Its output noise, integrated over one symbol with the symbol's sinc window, gives the charge noise on a store. In the CI run named in the tables, at tt and code 8 (I_P = 112 uA), the I_P noise integrated from 1 kHz to 10 GHz is 513 nA rms, and the charge of one symbol varies by 856 ppm rms at 50 Mpps and 1301 ppm rms at 1 Gpps (1337 ppm at slow, 1251 ppm at fast, row `pulse_noise`). That is about 0.01 dB of pulse amplitude, far under the 1 dB trim step, and the continuous spectrum that it adds lies more than 80 dB under the lines in a 1 MHz bin. A hand run of the same deck that listed each device's share put most of it at 1 Gpps in the mirror outputs and the OTA, and at 50 Mpps in the OTA and the 1/f noise of the trim resistors. The estimate loads the reference with the store's away switch, which is counted, while the discharge and dump switches and the driver are not.
 
 ## Limitations
 

@@ -110,7 +110,7 @@ The plan fired each store by closing its discharge switch at the rising edge and
 
 The step carries less in-band energy than the doublet at the same V_C, because its spectrum falls as 1/f and the closing edge of the switch (49 ps 10 to 90 % at tt, 63 ps at slow) costs another 3 to 6 dB between 3 and 10 GHz. A linear model of store, switch and ladder gives at most -51 dBm/MHz at V_C = 0.55 V with the 56 um switch and -48.8 dBm/MHz with 112 um, for an ideal step. At 50 Mpps the pulse is a further 4.6 dB weaker than at 200 Mpps for the same code, because V_C of 0.83 V leaves the unbootstrapped switch too little overdrive. The slow die is 7 dB under the typical one at the same I_P. The drivers also missed their own rows: the first drew 2.3 mW at 1 Gpps and its timing did not fit at slow; the second drew 1.6 mW (1.2 to 2.2 mW over corners), its stores started their precharge up to +2.7 mV (slow, after a zero) and -1.8 mV (fast) off zero, and their precharge lasted 0.93 to 0.99 of the symbol, because the steering moved about 300 ps after the store had already fired.
 
-Because these figures miss rows that the single store meets (psd_peak_1000 at slow, the start rows, and power at 1 Gpps within 2 mW with little margin), the release keeps the single store with its return-to-zero pulse, and the two-store circuits stay in the history of the repository. A two-store design needs a bootstrapped switch gate, a closing edge near 20 ps at slow, and a pulse shape with more in-band energy than a step (a doublet formed by the passive network rather than by a driver delay), before it can replace the single store.
+Because these figures missed rows that the single store met (psd_peak_1000 at slow, the start rows, and power at 1 Gpps within 2 mW with little margin), the step was set aside. The second build of the two stores (below) fires each store through the single store's window instead.
 
 ## Planted store fault after the core was drawn
 
@@ -150,3 +150,62 @@ The model takes the pulse response H(f) from single pulses of the driver, the ex
 ## SEND's path through the flow
 
 With the latch that passed SEND while CLK was low in tx_control, the flow missed setup on SEND by 0.487 ns at its slow corner (1.08 V, 125 C). The latch opened at the falling edge, and the clock tree (0.24 ns), the latch (0.36 ns) and an output buffer (0.14 ns) left SEND 0.24 ns after the next rising edge. Without the tree and the buffer it still missed by 0.158 ns, because the kit's only low-enable latch with reset (sg13g2_dllrq_1) takes 0.41 ns there. The send_setup bench also showed that the driver read SEND until its window closed, 510 ps after the edge at slow, so SEND had no room to move at 1 Gpps. The driver now holds SEND in its own latch, transparent while CLK is low, and tx_control registers SEND on the rising edge. The driver then needs SEND 281 ps before the edge and for 27 ps after it (slow), and the flow met setup with 0.061 ns and hold with 0.072 ns to spare.
+
+# Two stores, second build
+
+The entries below were met while two stores in turns were built again, this time with the window of the single store in each symbol, and while the corners were closed with them.
+
+## Two stores fired through a window
+
+The plan's step, with the switch held closed until the falling edge, had come out 5 to 7 dB too weak (two stores in turns, above). This build keeps C_A and C_B charged in turns for a whole symbol each, but fires each store as the single store fired: DIS rises about 320 ps after the rising CLK edge and stays high for about 200 ps, and the fired store's DUMP rises about 180 ps after DIS and stays high until the falling edge (tt). A toggle names the store that precharges, and its master latch, which holds the old state through the high phase, names the store that fires. In the pulse bench a store now takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps at tt, slow and fast, where the single store's reset window left 45 to 69 %.
+
+## Driver node named like a port
+
+The first netlist named the output of store A's window gate disa_n. SPICE names are not case-sensitive, so that node was the port DISA_N, and the dummies' gate drove the switch's buffer. No store fired. The window gates' outputs are now dis_a_x and dis_b_x.
+
+## Dump timed by the toggle
+
+The first dump logic took the fired store from the toggle's output and held its dump until the next rising edge. The dump's gate and buffers took 170 to 330 ps, so at tt the store that was about to precharge was still dumped 90 ps after its steering switch had turned on, and the slave latch's slow rising edge kept store B from being dumped at all, so that B started its precharge 26 to 53 mV above zero after a zero. The dump now takes the fired store from the master latch, which is stable around the rising edge, starts from a clock delayed by two gates, and ends when c0 falls, about 370 ps after the falling edge at tt and well before the store's next precharge. The master's outputs pass two more gates before the dump gates, so c0 ends the dump before the master names the next store.
+
+## Precharge time read too early
+
+The pulse bench first read a store's charge after a zero 0.15 T_b after the next edge, and gave a precharge of 0.62 T_b at slow, because the slow steering moves 350 to 550 ps after the edge and the store was still charging. The bench now takes the store's highest voltage before its dump, which gave 0.96 to 0.99 T_b.
+
+## Dump dummy for two stores
+
+With the single store's 25.6 um dump dummy, each store started its precharge 1.5 mV (tt) to 1.6 mV (slow, after a zero) below zero. Slowing the dump switch's pull-down from 12 to 6 um moved this by less than 0.1 mV. A 28.8 um dummy gave -0.5 mV at tt, and the dummy is now 29.6 um, which gave -0.06 to -0.09 mV at tt in the pulse bench, and -0.82 to +0.40 mV at the four crossings.
+
+## Driver power with two stores
+
+The first two-store driver drew 1.61 mW at 1 Gpps in the pulse bench, and the transmitter drew 1.90 mW at 1 Gpps in the tx bench, close to the 2 mW limit. The clock buffer, the dump buffers and the dump and steering gates were made smaller, which brought the driver to 1.41 mW and moved the pulse energy by less than 0.1 dB.
+
+## Pulse energy of the two-store chain
+
+At the same code the two-store pulse is weaker than the single store's, with 174 to 191 mVpp at code 8 at tt against 235 mVpp, because the second switch and its dummies add about 70 fF to OUT. Hand runs of the pulse bench at tt gave the in-band energy of a one at 1 Gpps against the built driver:
+
+| change | energy |
+|---|---|
+| dump started from c0, with no delay | -0.85 dB |
+| dump started four gates later | +0.46 dB |
+| DIS window two gates longer | +0.42 dB |
+| faster dump buffers | +0.07 dB |
+| L1 1.51 to 1.35 nH | +0.22 dB |
+| C2 0.49 to 0.55 pF | +0.23 dB |
+
+The later dump and the longer window do not fit in the high phase of a 1 Gpps clock at slow, where DIS already rises 500 ps after the edge, so they were not kept. A 140 um discharge switch with the same buffer gave 0.5 dB less at slow, 50 Mpps and code 15 (switch_drive bench), because its gate edge is slower. The ladder now has L1 = 1.35 nH and C2 = 0.55 pF, which gave +0.23 dB at slow and kept the GPS rejection at 39.2, 35.6 and 37.8 dB (tt, slow, fast).
+
+## Trim target with two stores
+
+With the single store's target of 0.280 V, trim.py rejected the ss die, whose code 15 gave 0.233 V, more than a step below the target. At 0.220 V the ss die trimmed to code 14 and gave -54.1 dBm/MHz at 50 Mpps at -40 C and 1.08 V, under the -54 dBm/MHz floor. The target is now 0.235 V, where the ss die (128 mVpp at code 8) trims to code 15 and the typical die (185 mVpp) to code 11. The symbol decision takes half of the typical die's pulse energy at code 8, 26 fJ at 50 Mpps, scaled from its 39 fJ at code 11 in the tx run at tt.
+
+## Symbol decisions with two stores
+
+At 1 Gpps the tx bench found one symbol error at every corner: a zero after the pattern 1, 1 read as a one. Its window held 6.5 aJ of antenna energy, against 430 to 500 aJ for a one, but 60 aJ remained after the fitted tails of the earlier symbols were taken away. The two-store fit is not unique per store away from the line frequencies, so its responses of the single stores do not predict the tails of a given pattern, although the lines that it gives are right. The decision now takes one response for both stores, whose pulses differ by 1 to 2 % in V_C, and the same records gave no error at 50 and 1000 Mpps at tt, slow and fast. The PSD keeps the two-store fit.
+
+## Bootstrapped discharge gate, second attempt
+
+The pull-up of DIS was split from its pull-down and driven by a pulse, so that the gate would float once it had risen and its channel capacitance would carry it up with OUT. DIS takes 80 to 100 ps to rise at tt, longer than OUT takes to reach its peak (about 60 ps), so the pull-up cannot let go before the peak. With a 50 ps pulse the gate reached only 0.57 V, and with a 200 ps pulse it floated only after the peak. The gate is not bootstrapped. The switch_drive bench gave 0.31 V of V_GS - V_th at the peak of OUT at slow and code 15, because the dump ends the pulse while OUT is at about 0.21 V, and the in-band energy per V_C^2 at code 15 was 1.0 to 1.1 dB under that at code 1.
+
+## Switch charge at 1 Gpps with two stores (open)
+
+With a whole symbol of precharge, V_C at 1 Gpps rose from about 15 to 21 mV at code 8, and the feedthrough margin rose from 2.1 to 4.1 dB at tt against the 15 dB of the design review. Every switch and dummy still has its own buffer, so the edges of a switch and its dummies are not aligned within 2 ps.

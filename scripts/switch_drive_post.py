@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import psd  # noqa: E402
+import pulse_post  # noqa: E402
 import trim_ratios  # noqa: E402
 
 CODES = (15, 1)
@@ -22,15 +23,7 @@ def pulse_energy(folder, code):
     t, antenna = psd.read_wrdata(os.path.join(folder, f"switch_drive_{code}_ant.txt"))
     if t[-1] < PULSES[-1] + PERIOD:
         raise ValueError(f"code {code}: the record ends at {t[-1] * 1e9:.1f} ns")
-    dt, count = psd.grid_step(PERIOD)
-    energies = []
-    for start in PULSES:
-        _, samples = psd.resample(t, antenna, dt, start=start, stop=start + count * dt)
-        spectrum = np.fft.rfft(samples[:count]) * dt
-        freqs = np.fft.rfftfreq(count, dt)
-        band = (freqs >= psd.UWB_BAND[0]) & (freqs <= psd.UWB_BAND[1])
-        energies.append(2 * np.sum(np.abs(spectrum[band]) ** 2) * (freqs[1] - freqs[0]) / psd.R_LOAD)
-    return float(np.mean(energies))
+    return float(np.mean([pulse_post.inband_energy(t, antenna, start, PERIOD) for start in PULSES]))
 
 
 def deck_figures(folder):

@@ -20,7 +20,7 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until the falling edge, so the CLK high time must be at least the 400 ps of a 40 % duty cycle at 1 Gpps. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps (pulse bench), so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 %.
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge. The benches run CLK with a 50 % duty cycle, and the 40 % and 60 % ends of the duty-cycle range were not simulated at 1 Gpps. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps (pulse bench), so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 %.
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets a store charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
@@ -34,7 +34,7 @@ The precharge reference forces VREF across a trim resistor through an OTA and an
 4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.235`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.235 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in your nonvolatile memory, and write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
-The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.280 V target put the typical die on code 12, the fast die on code 9 and the slow die on code 15.
+The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.235 V target put the typical die on code 11, the fast die on code 8 and the slow die on code 15.
 
 ![I_P against trim code](trim_current.png)
 
@@ -57,23 +57,27 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 <!-- results transmitter begin: generated by scripts/results_table.py, do not edit -->
 | Figure | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| PSD peak in 3.1 to 10.6 GHz, 200 Mpps (typical corner only) | -54 to -41.3 dBm/MHz | -45.02 | n/a | n/a | dBm/MHz | schematic, core extracted |
-| PSD peak in 3.1 to 10.6 GHz, 500 Mpps (typical corner only) | -54 to -41.3 dBm/MHz | -45.06 | n/a | n/a | dBm/MHz | schematic, core extracted |
-| PSD peak in 3.1 to 10.6 GHz, 50 Mpps | -54 to -41.3 dBm/MHz | -46.53 | -50.91 | -46.2 | dBm/MHz | schematic, core extracted |
-| PSD peak in 3.1 to 10.6 GHz, 1000 Mpps | -54 to -41.3 dBm/MHz | -45.24 | -48.51 | -44.74 | dBm/MHz | schematic, core extracted |
-| Highest PSD in 0.96 to 1.61 GHz, 50 Mpps | at most -75.3 dBm/MHz | -85.25 | -83.25 | -86.4 | dBm/MHz | schematic, core extracted |
-| Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps | at most -75.3 dBm/MHz | -86.79 | -82.94 | -85.74 | dBm/MHz | schematic, core extracted |
+| PSD peak in 3.1 to 10.6 GHz, 200 Mpps (typical corner only) | -54 to -41.3 dBm/MHz | -47.13 | n/a | n/a | dBm/MHz | schematic, core extracted |
+| PSD peak in 3.1 to 10.6 GHz, 500 Mpps (typical corner only) | -54 to -41.3 dBm/MHz | -46.01 | n/a | n/a | dBm/MHz | schematic, core extracted |
+| PSD peak in 3.1 to 10.6 GHz, 50 Mpps | -54 to -41.3 dBm/MHz | -47.79 | -53.33 | -46.77 | dBm/MHz | schematic, core extracted |
+| PSD peak in 3.1 to 10.6 GHz, 1000 Mpps | -54 to -41.3 dBm/MHz | -43.56 | -47.34 | -45.92 | dBm/MHz | schematic, core extracted |
+| Highest PSD in 0.96 to 1.61 GHz, 50 Mpps | at most -75.3 dBm/MHz | -83.36 | -81.3 | -84.14 | dBm/MHz | schematic, core extracted |
+| Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps | at most -75.3 dBm/MHz | -82.24 | -79.19 | -85.11 | dBm/MHz | schematic, core extracted |
 | Symbol errors | 0 | 0 | 0 | 0 | symbols | schematic, core extracted |
-| Supply power, 1000 Mpps | at most 2 mW | 1.498 | n/a | n/a | mW | schematic, core extracted |
-| Supply power, 50 Mpps (stretch) | at most 0.3 mW | 0.2739 | n/a | n/a | mW | schematic, core extracted |
-| PSD peak sigma over 10 trimmed mismatch samples, 200 Mpps | at most 0.5 dB | 0.4081 | n/a | n/a | dB | schematic, core extracted |
+| Supply power, 1000 Mpps | at most 2 mW | 1.666 | n/a | n/a | mW | schematic, core extracted |
+| Supply power, 50 Mpps (stretch) | at most 0.3 mW | 0.2613 | n/a | n/a | mW | schematic, core extracted |
+| PSD peak sigma over 10 trimmed mismatch samples, 200 Mpps | at most 0.5 dB | 0.3499 | n/a | n/a | dB | schematic, core extracted |
 | Reference loop phase margin | at least 45 deg | 81.27 | 81.31 | 81.06 | deg | schematic |
 | Reference settling to 1 % | at most 300 ns | 196.9 | 193.8 | 151.2 | ns | schematic |
 | Trim span | at least 9 dB | 9.119 | 9.083 | 9.046 | dB | schematic |
 | Largest trim step | at most 1 dB | 0.9227 | 0.9316 | 0.9245 | dB | schematic |
-| Signal over switch charge alone, 1000 Mpps | at least 15 dB | 2.1 | 1.235 | 3.899 | dB | schematic, core extracted |
+| Precharge of a store over I_P T_b, 1000 Mpps | at least 0.9 | 0.9665 | 0.9638 | 0.9895 | T_b | schematic, core extracted |
+| V_C of C_A over C_B, 1000 Mpps | 0.98 to 1.02 | 1.003 | 1.016 | 0.992 |  | schematic, core extracted |
+| Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps | at least 0.3 V | n/a | 0.313 | n/a | V | schematic, core extracted |
+| Energy per V_C^2, code 1 over code 15, 50 Mpps | at most 1 dB | n/a | 1.008 | n/a | dB | schematic, core extracted |
+| Signal over switch charge alone, 1000 Mpps | at least 15 dB | 3.999 | 2.88 | 3.298 | dB | schematic, core extracted |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 4355915, 2026-12-23. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit f758c6d, 2026-12-23. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
 <!-- results transmitter end -->
 
 ![PSD at 50 and 1000 Mpps against the FCC indoor mask](psd_mask.png)
@@ -83,10 +87,10 @@ The model against the transistors:
 <!-- results model begin: generated by scripts/results_table.py, do not edit -->
 | Figure | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 1.013 | 1.103 | 0.7744 | dB | model against schematic with extracted core |
-| PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only) | at most 3 dB | 3.276 | n/a | n/a | dB | model |
+| Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 1.154 | 0.5232 | 0.0305 | dB | model against schematic with extracted core |
+| PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only) | at most 3 dB | 4.925 | n/a | n/a | dB | model |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 4355915, 2026-12-23. Both are taken after trim, with the model's parameters from block runs at the same corner.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit f758c6d, 2026-12-23. Both are taken after trim, with the model's parameters from block runs at the same corner.
 <!-- results model end -->
 
 The control logic, in Icarus and through the kit's OpenROAD flow:
@@ -100,7 +104,7 @@ The control logic, in Icarus and through the kit's OpenROAD flow:
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.061 | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.072 | ns | OpenROAD flow |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 4355915, 2026-12-23. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit f758c6d, 2026-12-23. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 <!-- results logic end -->
 
 The drawn core alone, from its extracted netlist:
@@ -108,9 +112,9 @@ The drawn core alone, from its extracted netlist:
 <!-- results core begin: generated by scripts/results_table.py, do not edit -->
 | Figure | Limit | tt | slow | fast | Unit | Source |
 |---|---|---|---|---|---|---|
-| Core start-up to 1 %, extracted | at most 300 ns | 185.6 | 197.4 | 197.6 | ns | extracted layout |
+| Core start-up to 1 %, extracted | at most 300 ns | 185.6 | 197.5 | 197.8 | ns | extracted layout |
 
-Run: signoff run signoff/lmpc_core.toml in the same .ci/run. The core runs at fixed trim codes 8, 0 and 15.
+Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit f758c6d, 2026-12-23. The core runs at fixed trim codes 8, 0 and 15.
 <!-- results core end -->
 
 ![lmpc_core layout](lmpc_core.png)
@@ -121,4 +125,4 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Limitations
 
-At 1 Gpps the gate charge of the discharge switch is comparable with the pulse, so the signal stands only 1 to 4 dB above the PSD with I_P off, against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The reset window takes about 40 % of each precharge at 1 Gpps, so V_C there is not proportional to the symbol period, and the model's PSD peak varies by about 2.7 to 3.3 dB from 50 Mpps to 1 Gpps. The slow corner at 50 Mpps keeps its margin to the -54 dBm/MHz floor only with the top trim code. `signoff/pending` lists what is still open, with its figures.
+At 1 Gpps the gate charge of the discharge switches is comparable with the pulse, so the signal stands only 3 to 4 dB above the PSD with I_P off, against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The PSD peak therefore rises by about 4 dB from 50 Mpps to 1 Gpps at tt, and the model's sweep varies by 4.9 dB, against the 3 dB stretch goal. Each store's window is timed by gate delays, so the slow die loses about 3.5 dB at 50 Mpps from 27 C and 1.2 V to -40 C and 1.08 V, and it stays above the -54 dBm/MHz floor, by about 0.7 dB, only with the top trim code. At the crossings of the slow process with the temperature ends, the two stores' voltages differed by up to 2.9 %, which puts lines at half the PRR about 31 dB under the main lines. `signoff/pending` lists what is still open, with its figures.

@@ -1,10 +1,10 @@
 * pulse driver
 * Stores A and B take turns. At each rising CLK edge the toggle moves I_P to
 * the store that was dumped during the symbol just ended, and the other store
-* fires. For a one its DIS rises, its DUMP rises about 100 ps later while DIS
-* is still high, and DIS falls about 180 ps after it rose (tt). The fired
-* store stays dumped until the next rising edge, when DUMP falls just before
-* its precharge starts. HOLD, or a clock stopped for about 40 ns, keeps both
+* fires. For a one its DIS rises about 320 ps after the edge, its DUMP rises
+* about 180 ps later while DIS is still high, and DIS falls about 200 ps after
+* it rose (tt). The fired store stays dumped until shortly after the falling
+* edge and floats empty until its next precharge. HOLD, or a clock stopped for about 40 ns, keeps both
 * stores dumped and I_P in the away path. Each complement leaves through as
 * many stages as its partner (a transmission gate stands in for the extra
 * inverter), so the edges meet at the store's compensation dummies.
@@ -13,7 +13,7 @@
 
 * clock input buffer
 xin1 CLK ck_b VDD VSS drv_inv wn=1u wp=2u
-xin2 ck_b c0 VDD VSS drv_inv wn=3u wp=6u
+xin2 ck_b c0 VDD VSS drv_inv wn=3u wp=6u ; drives both window gates, both dump gates and three taps
 
 * delay line taps
 * c2_b ends DIS, c3_n ends the guard's reset pulse
@@ -51,9 +51,9 @@ xgsend held idle_b send_n VDD VSS drv_nand2 wn=0.5u wp=0.5u
 xtc1 CLK tck_b VDD VSS drv_inv wn=1u wp=2u
 xtc2 tck_b tck VDD VSS drv_inv wn=1u wp=2u
 xmaster q_b master m tck_b tck VDD VSS drv_latch
-xim m m_b VDD VSS drv_inv wn=2u wp=4u
-xslave m_b q q_b tck tck_b VDD VSS drv_latch wn=2u wp=4u
-xslaven m qn qn_b tck tck_b VDD VSS drv_latch wn=2u wp=4u
+xim m m_b VDD VSS drv_inv wn=2u wp=4u ; drives the slave's pass gate and a fire gate
+xslave m_b q q_b tck tck_b VDD VSS drv_latch wn=2u wp=4u ; wide pass gate, so Q moves two gates after the edge
+xslaven m qn qn_b tck tck_b VDD VSS drv_latch wn=2u wp=4u ; matches xslave, so QN moves with Q
 xqa qn qa VDD VSS drv_inv wn=1u wp=2u
 xqb q qbb VDD VSS drv_inv wn=1u wp=2u
 
@@ -63,7 +63,7 @@ xgfireb send_n m fireb VDD VSS drv_nor2 wn=0.5u wp=2u
 xgdisa c0 c2_b firea dis_a_x VDD VSS drv_nand3 wn=3u wp=2u
 xgdisb c0 c2_b fireb dis_b_x VDD VSS drv_nand3 wn=3u wp=2u
 
-* dump the fired store from about 100 ps after DIS rises to the falling edge
+* dump the fired store from about 180 ps after DIS rises to the falling edge
 * M is delayed, so that c0 ends the dump before M names the next store.
 xma1 m ma1 VDD VSS drv_inv wn=0.5u wp=1u
 xma2 ma1 sela VDD VSS drv_inv wn=0.5u wp=1u
@@ -102,16 +102,16 @@ xbeb3 beb2 DISB_N VDD VSS drv_inv wn=10u wp=11u
 * DUMP buffers, about 100 fF on DUMP and 50 fF on DUMP_N
 xbua1 dmpa_b bua1 VDD VSS drv_inv wn=1u wp=2u
 xbua2 bua1 bua2 VDD VSS drv_inv wn=2.5u wp=5u
-xbua3 bua2 DUMPA VDD VSS drv_inv wn=9u wp=18u
+xbua3 bua2 DUMPA VDD VSS drv_inv wn=9u wp=18u ; 64 um dump switch
 xbva1 dmpa_b bva1 VDD VSS drv_tg wn=0.5u wp=1u
 xbva2 bva1 bva2 VDD VSS drv_inv wn=1.5u wp=3u
-xbva3 bva2 DUMPA_N VDD VSS drv_inv wn=6u wp=3u
+xbva3 bva2 DUMPA_N VDD VSS drv_inv wn=6u wp=3u ; weak pull-up, so the dummy turns on as the dump switch turns off
 xbub1 dmpb_b bub1 VDD VSS drv_inv wn=1u wp=2u
 xbub2 bub1 bub2 VDD VSS drv_inv wn=2.5u wp=5u
-xbub3 bub2 DUMPB VDD VSS drv_inv wn=9u wp=18u
+xbub3 bub2 DUMPB VDD VSS drv_inv wn=9u wp=18u ; as xbua3
 xbvb1 dmpb_b bvb1 VDD VSS drv_tg wn=0.5u wp=1u
 xbvb2 bvb1 bvb2 VDD VSS drv_inv wn=1.5u wp=3u
-xbvb3 bvb2 DUMPB_N VDD VSS drv_inv wn=6u wp=3u
+xbvb3 bvb2 DUMPB_N VDD VSS drv_inv wn=6u wp=3u ; as xbva3
 
 * wire loads
 xw1 c0 VSS cparasitic c=5f
@@ -157,7 +157,7 @@ xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp
 .ends drv_inv
 
 .subckt drv_slow A Y VDD VSS
-* 0.3 um channels slow the two taps that set where DUMP ends
+* 0.3 um channels slow the two taps that end the guard's reset pulse
 xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp Y A VDD VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends drv_slow
@@ -185,6 +185,7 @@ xpc Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(w
 
 * Y = not ((A or B) and C)
 .subckt drv_oai21 A B C Y VDD VSS wn=2u wp=2u
+* sized for the 8 um steering switch's gate, about 15 fF
 xna Y A m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xnb Y B m VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xnc m C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -195,6 +196,7 @@ xpc Y C VDD VDD sg13_lv_pmos w={wp/2} l=0.13u as={wp*0.17u} ad={wp*0.17u} ps={wp
 
 * Y = not (A and B and C or D)
 .subckt drv_aoi31 A B C D Y VDD VSS wn=1.5u wp=2u
+* drives only the first stages of one DUMP and DUMP_N pair
 xna Y A m1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xnb m1 B m2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xnc m2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -219,7 +221,7 @@ xpb Y B m VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+
 * symbol period at 50 Mpps with margin
 xpc tm VSS VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdi DMP_B dmp VDD VSS drv_inv wn=0.5u wp=1u
-* reset switch, empties the timer to a few percent in the DUMP window
+* reset switch, empties the timer to a few percent in the reset pulse of each edge
 xnr tm dmp VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xct tm VSS cap_cmim w=10.5u l=10.5u
 xs1 tm s1 VDD VSS drv_inv wn=0.3u wp=0.6u

@@ -216,4 +216,4 @@ With a whole symbol of precharge, V_C at 1 Gpps rose from about 15 to 21 mV at c
 
 ## Run time with two stores
 
-In the clean-clone run of commit f758c6d with an empty HOME, one tx run at 1 Gpps took 262 s of CPU time at tt (19558 time points) and 294 s at slow, and the whole `.ci/run` took 28.4 minutes of wall time on 8 cores (179 CPU-minutes), close to the 30 minutes that CI aims at. The switch_drive rows run at slow only.
+In the clean-clone run of commit f758c6d with an empty HOME, one tx run at 1 Gpps took 262 s of CPU time at tt (19558 time points) and 294 s at slow, and the whole `.ci/run` took 28.4 minutes of wall time on 8 cores (179 CPU-minutes), close to the 30 minutes that CI aims at. The run of commit 72d89e1, which changed only comments and the context of a fault patch, took 28.5 minutes (181 CPU-minutes) and gave the same values. The switch_drive rows run at slow only.

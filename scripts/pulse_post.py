@@ -92,6 +92,19 @@ def main():
         period = float(np.median(np.diff(clock)))
         print(f"pulse_post: {clock.size} clock edges, period {period * 1e9:.3f} ns")
 
+        # Find each store's switch edges once
+        edges = {}
+        for store in STORES:
+            steering = waves[f"pre{store}_n"]
+            edges[store] = {
+                "dis_high": crossings(t, waves[f"dis{store}"], half),
+                "dis_start": crossings(t, waves[f"dis{store}"], 0.05 * vdd),
+                "pre_on": crossings(t, steering, half, rising=False),
+                "pre_closing": crossings(t, steering, START_LEVEL * vdd, rising=False),
+                "dump_on": crossings(t, waves[f"dump{store}"], OVERLAP_LEVEL * vdd),
+                "dump_off": crossings(t, waves[f"dump{store}"], OVERLAP_LEVEL * vdd, rising=False),
+            }
+
         # Name the firing store and the bit at every edge after the warm-up
         events = []
         errors = 0
@@ -103,14 +116,14 @@ def main():
                 raise ValueError(f"{len(low)} stores precharging before the edge at {edge * 1e9:.3f} ns")
             store = low[0]
             sent = int(np.interp(edge, t, waves["send"]) > half)
-            dis_high = crossings(t, waves[f"dis{store}"], half)
-            one = first_between(dis_high, edge, edge + period) is not None
+            one = first_between(edges[store]["dis_high"], edge, edge + period) is not None
             other = "b" if store == "a" else "a"
-            stray = first_between(crossings(t, waves[f"dis{other}"], half), edge, edge + period)
+            stray = first_between(edges[other]["dis_high"], edge, edge + period)
             errors += int(one != bool(sent)) + int(stray is not None)
             events.append((index, edge, store, int(one)))
 
         # Measure each precharge that follows a firing of the same store
+        by_index = {event[0]: event for event in events}
         starts = {0: [], 1: []}
         ratios = {store: [] for store in STORES}
         slopes = []
@@ -118,16 +131,14 @@ def main():
         for index, edge, store, bit in events:
             other = "b" if store == "a" else "a"
             if other in fired and index == fired[other][0] + 1:
-                pre_fall = first_between(crossings(t, waves[f"pre{other}_n"], half, rising=False),
-                                         edge, edge + 0.9 * period)
+                pre_fall = first_between(edges[other]["pre_on"], edge, edge + 0.9 * period)
                 if pre_fall is None:
                     raise ValueError(f"store {other.upper()} does not start its precharge after {edge * 1e9:.3f} ns")
                 if pre_fall + period > t[-1]:
                     break
 
                 # Take the store voltage as its steering switch starts to close
-                closing = first_between(crossings(t, waves[f"pre{other}_n"], START_LEVEL * vdd, rising=False),
-                                        pre_fall - 0.2 * period, pre_fall + 1e-12)
+                closing = first_between(edges[other]["pre_closing"], pre_fall - 0.2 * period, pre_fall + 1e-12)
                 if closing is None:
                     raise ValueError(f"no steering edge of store {other.upper()} before {pre_fall * 1e9:.3f} ns")
                 start = float(np.interp(closing, t, waves[f"cs{other}"]))
@@ -138,13 +149,12 @@ def main():
                       f"{fired[other][1]}, start {start * 1e3:+.3f} mV, ramp {slope * 1e-6:.2f} mV/ns")
 
                 # Take the precharge time from a zero, where the store holds its charge until its dump
-                next_event = [event for event in events if event[0] == index + 1]
-                if next_event and next_event[0][3] == 0:
-                    dump_on = first_between(crossings(t, waves[f"dump{other}"], OVERLAP_LEVEL * vdd),
-                                            next_event[0][1], next_event[0][1] + period)
+                next_event = by_index.get(index + 1)
+                if next_event and next_event[3] == 0:
+                    dump_on = first_between(edges[other]["dump_on"], next_event[1], next_event[1] + period)
                     if dump_on is None:
                         raise ValueError(f"store {other.upper()} is not dumped after the zero at "
-                                         f"{next_event[0][1] * 1e9:.3f} ns")
+                                         f"{next_event[1] * 1e9:.3f} ns")
                     window = (t >= pre_fall) & (t <= dump_on)
                     held = float(np.max(waves[f"cs{other}"][window]))
                     ratios[other].append((held - start) / (slope * period))
@@ -167,7 +177,7 @@ def main():
         for index, edge, store, bit in events:
             if not bit:
                 continue
-            rise = first_between(crossings(t, waves[f"dis{store}"], 0.05 * vdd), edge - 0.2 * period, edge + period)
+            rise = first_between(edges[store]["dis_start"], edge - 0.2 * period, edge + period)
             if rise + period > t[-1]:
                 break
             levels[store].append(float(np.interp(rise, t, waves[f"cs{store}"])))
@@ -181,8 +191,8 @@ def main():
             overlaps[store] = overlap_time(t, waves[f"dis{store}"], waves[f"dump{store}"], OVERLAP_LEVEL * vdd)
         gaps = []
         for store in STORES:
-            dump_off = crossings(t, waves[f"dump{store}"], OVERLAP_LEVEL * vdd, rising=False)
-            for pre_on in crossings(t, waves[f"pre{store}_n"], half, rising=False):
+            dump_off = edges[store]["dump_off"]
+            for pre_on in edges[store]["pre_on"]:
                 if pre_on < clock[WARM_UP]:
                     continue
                 before = dump_off[dump_off < pre_on]

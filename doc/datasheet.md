@@ -20,7 +20,7 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge. The benches run CLK with a 50 % duty cycle, and the 40 % and 60 % ends of the duty-cycle range were not simulated at 1 Gpps. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps (pulse bench), so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 %.
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge. The benches run CLK with a 50 % duty cycle, and the 40 % and 60 % ends of the duty-cycle range were not simulated at 1 Gpps. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps, so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 % (pulse bench in the CI run named under Results, schematic driver with the extracted core).
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets a store charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
@@ -125,4 +125,4 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Limitations
 
-At 1 Gpps the gate charge of the discharge switches is comparable with the pulse, so the signal stands only 3 to 4 dB above the PSD with I_P off, against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The PSD peak therefore rises by about 4 dB from 50 Mpps to 1 Gpps at tt, and the model's sweep varies by 4.9 dB, against the 3 dB stretch goal. Each store's window is timed by gate delays, so the slow die loses about 3.5 dB at 50 Mpps from 27 C and 1.2 V to -40 C and 1.08 V, and it stays above the -54 dBm/MHz floor, by about 0.7 dB, only with the top trim code. At the crossings of the slow process with the temperature ends, the two stores' voltages differed by up to 2.9 %, which puts lines at half the PRR about 31 dB under the main lines. `signoff/pending` lists what is still open, with its figures.
+At 1 Gpps the gate charge of the discharge switches is comparable with the pulse, so the signal stands only 2.9 to 4.0 dB above the PSD with I_P off (feedthrough bench, CI run named under Results, core extracted), against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The PSD peak therefore rises by 4.2 dB from 50 Mpps to 1 Gpps at tt in the transistor runs, and the model's sweep varies by 4.9 dB, against the 3 dB stretch goal (same run). Each store's window is timed by gate delays, so the slow die loses about 3.5 dB at 50 Mpps from 27 C and 1.2 V to -40 C and 1.08 V, and in the same run it stays above the -54 dBm/MHz floor, by 0.7 dB, only with the top trim code. At the crossings of the slow process with the temperature ends (`make crossings`, schematic core, run outside CI), the two stores' voltages differed by up to 2.9 %, which puts lines at half the PRR about 31 dB under the main lines. `signoff/pending` lists what is still open, with its figures.

@@ -161,7 +161,7 @@ The entries below were met while two stores in turns were built again, this time
 
 ## Two stores fired through a window
 
-The plan's step, with the switch held closed until the falling edge, had come out 5 to 7 dB too weak (two stores in turns, above). This build keeps C_A and C_B charged in turns for a whole symbol each, but fires each store as the single store fired: DIS rises about 320 ps after the rising CLK edge and stays high for about 200 ps, and the fired store's DUMP rises about 180 ps after DIS and stays high until the falling edge (tt). A toggle names the store that precharges, and its master latch, which holds the old state through the high phase, names the store that fires. In the pulse bench a store now takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps at tt, slow and fast, where the single store's reset window left 45 to 69 %.
+The plan's step, with the switch held closed until the falling edge, had come out 5 to 7 dB too weak (two stores in turns, above). This build keeps C_A and C_B charged in turns for a whole symbol each, but fires each store as the single store fired: DIS rises about 320 ps after the rising CLK edge and stays high for about 200 ps, and the fired store's DUMP rises about 180 ps after DIS and stays high until the falling edge (tt). A toggle names the store that precharges, and its master latch, which holds the old state through the high phase, names the store that fires. In the pulse bench of the clean-clone CI run of f758c6d (core extracted) a store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps at tt, slow and fast, where the single store's reset window left 45 to 69 %.
 
 ## Driver node named like a port
 

@@ -46,26 +46,34 @@ layout:
 # Run each block's shortest bench once at the crossings of the ranges
 comma := ,
 space := $(subst ,, )
+CROSSING_JOBS ?= 4
 CROSSINGS := hot_low slow_hot slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := pulse filter_ac reference_loop reference_start restart
+CROSSING_BENCHES := pulse window window_bias filter_ac reference_loop reference_start restart
 .PHONY: crossings
 crossings: deps logic
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
-	    xargs -P 4 -L 1 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 \
+	    xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 \
 	        --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 || echo "crossings: $$0 at $$1 failed"'
 	tail -n 3 build/crossings/*.log
 
 # Write the crossings table of the design notes from those runs
 .PHONY: crossings-table
 crossings-table:
-	$(PYTHON) scripts/results_table.py build/crossings/*/spec/values.csv doc/design_notes.md --name crossings \
+	$(PYTHON) scripts/results_table.py $$(for values in build/crossings/*/spec/values.csv; do \
+	    if [ "$$(wc -l < $$values)" -gt 1 ]; then echo $$values; fi; done) doc/design_notes.md --name crossings --missing failed \
 	    --corners $(subst $(space),$(comma),$(CROSSINGS)) --run "make crossings (signoff sim of signoff/crossings/crossings.toml, one run per bench and crossing)" \
-	    --note "The block benches run at fixed trim codes (code 8, and also 0 and 15 in the reference benches), without a trim run." \
+	    --note "The block benches run at fixed trim codes (code 8, and also 0 and 15 in the reference benches), without a trim run. A cell marked failed is one whose run gave no value, and its log in build/crossings says why." \
 	    --row "start_after_one|Store start after a one, 1 Gpps|-1 to 1 mV" \
 	    --row "start_after_zero|Store start after a zero, 1 Gpps|-1 to 1 mV" \
 	    --row "precharge_time|Precharge of a store over I_P T_b, 1 Gpps|at least 0.9" \
 	    --row "store_balance|V_C of C_A over C_B, 1 Gpps|0.98 to 1.02" \
+	    --row "window_drift|Window move against the same die at 27 C and 1.2 V|at most 10 %" \
+	    --row "window_overlap|DIS and DUMP both closed, 1 Gpps|at least 15 ps" \
+	    --row "window_open_margin|DIS open before DUMP lets go, 40 % duty|at least 20 ps" \
+	    --row "bias_drift|Window bias current over VDD against 27 C and 1.2 V|-3 to 3 %" \
+	    --row "bias_startup|Window bias settling|at most 300 ns" \
+	    --row "bias_phase_margin|Window bias phase margin|at least 45 deg" \
 	    --row "gps_rejection|Ladder rejection at 1.61 GHz|at least 33 dB" \
 	    --row "reference_phase_margin|Reference phase margin|at least 45 deg" \
 	    --row "reference_output_margin|OTA output margin|at least 50 mV" \

@@ -1,6 +1,7 @@
 * Gate charge feedthrough at 1 Gpps
 
 .include ../cells/pulse_driver.spice
+.include ../cells/window_bias.spice
 .include ../cells/lmpc_core.spice
 .include ../cells/energy_store.spice
 .include ../cells/precharge_reference.spice
@@ -42,7 +43,7 @@ vsend send_source 0 {vdd}
 rsend send_source send 50
 
 * Transmitter blocks
-xdriver clk send hold vdd 0 prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
+xdriver clk send hold vdd 0 ref_en prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
 xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n lmpc_core
 xfilter out ant 0 shaping_filter
 

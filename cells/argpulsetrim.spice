@@ -3,7 +3,7 @@
 
 .subckt argpulsetrim VDD VSS VREF CLK DATA EN RESET_N TRIM_WE TRIM_D3 TRIM_D2 TRIM_D1 TRIM_D0 ANT
 xcontrol CLK DATA EN RESET_N TRIM_WE TRIM_D3 TRIM_D2 TRIM_D1 TRIM_D0 send hold trim3 trim2 trim1 trim0 ref_en VDD VSS tx_control
-xdriver CLK send hold VDD VSS prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
+xdriver CLK send hold VDD VSS ref_en prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
 xcore VDD VSS VREF ref_en trim3 trim2 trim1 trim0 out prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n lmpc_core
 xfilter out ANT VSS shaping_filter
 

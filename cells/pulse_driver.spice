@@ -1,22 +1,30 @@
 * pulse driver
 * Stores A and B take turns. At each rising CLK edge the toggle moves I_P to
 * the store that was dumped during the symbol just ended, and the other store
-* fires. For a one its DIS rises about 320 ps after the edge, its DUMP rises
-* about 180 ps later while DIS is still high, and DIS falls about 200 ps after
+* fires. For a one its DIS rises about 310 ps after the edge, its DUMP rises
+* about 165 ps later while DIS is still high, and DIS falls about 205 ps after
 * it rose (tt). The fired store stays dumped until shortly after the falling
 * edge and floats empty until its next precharge. HOLD, or a clock stopped for about 40 ns, keeps both
 * stores dumped and I_P in the away path. Each complement leaves through as
 * many stages as its partner (a transmission gate stands in for the extra
 * inverter), so the edges meet at the store's compensation dummies.
 
-.subckt pulse_driver CLK SEND HOLD VDD VSS PREA_N PREB_N AWAY_N DISA DISA_N DISB DISB_N DUMPA DUMPA_N DUMPB DUMPB_N
+.subckt pulse_driver CLK SEND HOLD VDD VSS REF_EN PREA_N PREB_N AWAY_N DISA DISA_N DISB DISB_N DUMPA DUMPA_N DUMPB DUMPB_N
 
 * clock input buffer
-xin1 CLK ck_b VDD VSS drv_inv wn=1u wp=2u
+xin1 CLK ck_b VDD VSS drv_inv wn=2u wp=4u ; drives c0's buffer and the line
 xin2 ck_b c0 VDD VSS drv_inv wn=3u wp=6u ; drives both window gates, both dump gates and three taps
 
-* delay line taps
-* c2_b ends DIS, c3_n ends the guard's reset pulse
+* window delay, timed by the bias current
+* The line starts from ck_b, a gate ahead of c0, and ramps at the bias
+* current into its capacitor. DUMP starts where the ramp crosses the dump
+* gate's threshold and DIS ends one inverter later.
+xbias VDD VSS REF_EN vbp window_bias
+xws ck_b wline VDD VSS vbp drv_starved
+xwc wline VSS cap_cmim w=3.6u l=3.6u ; about 20 fF, most of the line's load, sets the window with the bias resistor
+xwo wline wline_b VDD VSS drv_inv wn=1u wp=2u ; reads the line near VDD/2, after the dump gate
+
+* guard reset pulse taps
 xd1 c0 d1 VDD VSS drv_inv wn=0.5u wp=1u
 xd2 d1 d2 VDD VSS drv_inv wn=0.5u wp=1u
 xd3 d2 c2_b VDD VSS drv_inv wn=0.5u wp=1u
@@ -60,19 +68,17 @@ xqb q qbb VDD VSS drv_inv wn=1u wp=2u
 * fire the store that precharged, for a one
 xgfirea send_n m_b firea VDD VSS drv_nor2 wn=0.5u wp=2u
 xgfireb send_n m fireb VDD VSS drv_nor2 wn=0.5u wp=2u
-xgdisa c0 c2_b firea dis_a_x VDD VSS drv_nand3 wn=3u wp=2u
-xgdisb c0 c2_b fireb dis_b_x VDD VSS drv_nand3 wn=3u wp=2u
+xgdisa c0 wline_b firea dis_a_x VDD VSS drv_nand3 wn=3u wp=2u
+xgdisb c0 wline_b fireb dis_b_x VDD VSS drv_nand3 wn=3u wp=2u
 
-* dump the fired store from about 180 ps after DIS rises to the falling edge
+* dump the fired store from the ramp to the falling edge
 * M is delayed, so that c0 ends the dump before M names the next store.
 xma1 m ma1 VDD VSS drv_inv wn=0.5u wp=1u
 xma2 ma1 sela VDD VSS drv_inv wn=0.5u wp=1u
 xmb1 m_b mb1 VDD VSS drv_inv wn=0.5u wp=1u
 xmb2 mb1 selb VDD VSS drv_inv wn=0.5u wp=1u
-xdd1 c0 dd1 VDD VSS drv_inv wn=0.5u wp=1u
-xdd2 dd1 dd2 VDD VSS drv_inv wn=1u wp=2u
-xgdmpa sela dd2 c0 idle dmpa_b VDD VSS drv_aoi31
-xgdmpb selb dd2 c0 idle dmpb_b VDD VSS drv_aoi31
+xgdmpa wline sela c0 idle dmpa_b VDD VSS drv_aoi31 ; the line at the top of the stack, nearest the output
+xgdmpb wline selb c0 idle dmpb_b VDD VSS drv_aoi31
 
 * precharge steering
 * A switch turns on at once and off two gates later, so both are on for
@@ -155,6 +161,13 @@ xkp X Q VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xp Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends drv_inv
+
+* inverter whose rising edge is starved by the bias line VBP
+.subckt drv_starved A Y VDD VSS VBP
+xsrc mid VBP VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 as=6.12p ad=5.44p ps=42.12u pd=36.72u ; 16 copies of the bias diode, about 150 uA at tt
+xsw Y A mid VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=1.9p ad=3.4p ps=13.04u pd=20.68u ; inside, so the source sits on the rail like the diode, wide for 1.08 V
+xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets the line about 50 ps after c0 falls
+.ends drv_starved
 
 .subckt drv_slow A Y VDD VSS
 * 0.3 um channels slow the two taps that end the guard's reset pulse

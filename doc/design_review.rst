@@ -280,3 +280,85 @@ built. Cases that stay open are listed in ``signoff/pending``.
      - The datasheet requires CLK low, or DATA zero, for the reference's
        settling time after EN.
      - ``running_enable`` prints the first pulses against the settled ones
+
+Fourth review
+-------------
+
+The signed-off transmitter was run in CI and at corners outside CI, which
+showed N1 to N3. The plan was revised (window timed by a bias current,
+slow_hot as a fourth corner, budgets for the fire path, a CPU budget for CI),
+and the revised plan was read again from the requirements alone, which gave
+W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - At ss, 1.08 V and 85 C with the passives at wcs, the die trimmed to
+       code 15 gave -54.7 dBm/MHz at 50 Mpps and lost one symbol.
+     - serious
+     - slow_hot is a corner of CI. The window is timed by the window bias,
+       so the ss die's tester figure rose from 128 to 158 mVpp at code 8
+       and it trims to code 13.
+     - rows ``psd_peak_50``, ``psd_peak_1000`` and ``tx_sends`` at
+       slow_hot
+   * - N2
+     - The swing per volt of V_C falls from 1 Gpps to 50 Mpps, and the
+       switch charge alone is only 3 to 4 dB under the signal at 1 Gpps,
+       so the PSD peak rises about 4 dB from 50 Mpps to 1 Gpps.
+     - serious
+     - Open. The fire path's levers are the next work.
+     - rows ``feedthrough_margin``, ``switch_compression``,
+       ``prr_flatness``
+   * - N3
+     - The two stores' pulse energies differ by 0.64 dB at tt and 1.28 dB
+       at slow_hot at 50 Mpps.
+     - serious
+     - The window gates' NMOS stacks keep charge from one symbol to the
+       next, so store B's DIS is 12 to 15 ps wider. The shared line brought
+       the difference to 0.19 to 0.38 dB. Moving FIRE next to the output
+       balances the windows but was not kept (design notes), so this is
+       open.
+     - row ``store_energy_balance``
+   * - W1
+     - A line biased by VREF over R does not cancel the inverter threshold's
+       supply term, and a budget of 10 % on both delays lets DUMP close
+       after DIS opens.
+     - serious
+     - The window bias forces VDD/4 across an rppd resistor, and one line
+       gives both delays, so DIS stays closed after DUMP closes. The delay
+       from DIS to DUMP still moves 22 % at slow (open).
+     - ``window_bias``, rows ``bias_drift`` and ``bias_startup``;
+       ``window``, rows ``window_drift`` and ``window_overlap``
+   * - W2
+     - At 1 Gpps, 40 % duty cycle and slow, DIS opens after the falling
+       edge, where DUMP would let go of the store first.
+     - serious
+     - DUMP still ends at the falling edge of c0, and DIS opens at least
+       80 ps earlier at slow and slow_hot.
+     - ``window`` at a 40 % duty cycle, row ``window_open_margin``
+   * - W3
+     - At slow and code 15 the switch needs a 1.13 V gate for 0.3 V of
+       overdrive at the OUT peak.
+     - checked
+     - The bench measures 0.32 V at slow and 0.33 V at slow_hot.
+     - row ``switch_overdrive``
+   * - W4
+     - 190 CPU-minutes on 8 cores cannot finish CI in under 25 minutes, and
+       slow_hot adds about 27 CPU-minutes.
+     - serious
+     - The tx bench measures its rates in two processes at tt, and the
+       benches save fewer points and symbols (design notes, run time).
+     - CI wall time in the design notes
+   * - W5
+     - I_P and its diode branch draw 1.25 I_P at every rate, so a larger
+       store loses the 0.3 mW row at 50 Mpps.
+     - minor
+     - The store stays at 4 pF.
+     - row ``power_50``

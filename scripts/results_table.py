@@ -38,8 +38,8 @@ def read_values(path):
     return table
 
 
-def render(table, rows, run, corners=CORNERS, note="Every figure is taken after trim."):
-    """Return a markdown table of the named rows, one column a corner."""
+def render(table, rows, run, corners=CORNERS, note="Every figure is taken after trim.", missing="n/a"):
+    """Return a markdown table of the named rows, one column a corner, with missing where a corner has no value."""
     lines = [f"| Figure | Limit | {' | '.join(corners)} | Unit | Source |", "|---" * (len(corners) + 4) + "|"]
     for row, label, limit, *source in rows:
         if row not in table:
@@ -48,7 +48,7 @@ def render(table, rows, run, corners=CORNERS, note="Every figure is taken after 
         values = []
         for corner in corners:
             found = [entry for where, entry in cells.items() if re.match(re.escape(corner) + r"(\b|$)", where)]
-            values.append(" / ".join(f"{entry[0]:.4g}" for entry in found) if found else "n/a")
+            values.append(" / ".join(f"{entry[0]:.4g}" for entry in found) if found else missing)
         unit = next(iter(cells.values()))[1]
         sources = source or sorted({entry[2] for entry in cells.values()})
         lines.append(f"| {label} | {limit} | {' | '.join(values)} | {unit} | {', '.join(sources)} |")
@@ -86,6 +86,7 @@ def main(argv=None):
                         help="NAME|LABEL|LIMIT, in table order, with |SOURCE to name the source yourself")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corner columns, comma-separated")
     parser.add_argument("--note", default="Every figure is taken after trim.", help="sentence after the run")
+    parser.add_argument("--missing", default="n/a", help="cell text where a corner has no value")
     args = parser.parse_args(argv)
 
     try:
@@ -93,7 +94,7 @@ def main(argv=None):
         for path in args.values:
             for row, cells in read_values(path).items():
                 table.setdefault(row, {}).update(cells)
-        body = render(table, parse_rows(args.row), args.run, args.corners.split(","), args.note)
+        body = render(table, parse_rows(args.row), args.run, args.corners.split(","), args.note, args.missing)
         with open(args.document) as stream:
             text = stream.read()
         text = replace_block(text, args.name, body)

@@ -89,3 +89,15 @@ def test_named_source_replaces_the_netlist(tmp_path):
     print(text)
     assert result.returncode == 0
     assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | n/a | n/a | mW | model against schematic |" in text
+
+
+def test_missing_corner_text(tmp_path):
+    document = tmp_path / "doc.md"
+    document.write_text(BLOCK)
+    arguments = [sys.executable, str(SCRIPT), str(CASES / "values_good.csv"), str(document), "--name", "main",
+                 "--run", "one run", "--corners", "tt,hot_low", "--missing", "failed", "--row", ROWS[1]]
+    result = subprocess.run(arguments, capture_output=True, text=True, timeout=60)
+    text = document.read_text()
+    print(text)
+    assert result.returncode == 0
+    assert "| Supply power, 1000 Mpps | at most 2 | 1.41 | failed | mW | schematic |" in text

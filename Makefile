@@ -103,8 +103,17 @@ RESULT_ROWS := \
 	--row "store_balance|V_C of C_A over C_B, 1000 Mpps|0.98 to 1.02|schematic, core extracted" \
 	--row "switch_overdrive|Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps|at least 0.3 V|schematic, core extracted" \
 	--row "switch_compression|Energy per V_C^2, code 1 over code 15, 50 Mpps|at most 1 dB|schematic, core extracted" \
-	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB|schematic, core extracted"
-NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that the specification sets at the typical corner only.
+	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB|schematic, core extracted" \
+	--row "store_energy_balance|Pulse energy of store A against store B, 50 Mpps|at most 0.3 dB|schematic, core extracted" \
+	--row "window_width|DIS width at 27 C and 1.2 V, 1 Gpps|154 to 256 ps|schematic, core extracted" \
+	--row "window_delay|DIS to DUMP at 27 C and 1.2 V, 1 Gpps|122 to 204 ps|schematic, core extracted" \
+	--row "window_drift|Window move against the same die at 27 C and 1.2 V|at most 10 %|schematic, core extracted" \
+	--row "window_overlap|DIS and DUMP both closed, 1 Gpps|at least 15 ps|schematic, core extracted" \
+	--row "window_open_margin|DIS open before DUMP lets go, 1 Gpps, 40 % duty|at least 20 ps|schematic, core extracted" \
+	--row "bias_phase_margin|Window bias loop phase margin|at least 45 deg|schematic" \
+	--row "bias_startup|Window bias settling to 1 %|at most 300 ns|schematic" \
+	--row "bias_drift|Window bias current over VDD against 27 C and 1.2 V|-3 to 3 %|schematic"
+NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the slow corner).
 MODEL_ROWS := \
 	--row "model_agreement|Model against transistors, PSD peak at 200 Mpps|at most 1.5 dB|model against schematic with extracted core" \
 	--row "prr_flatness|PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only)|at most 3 dB|model"
@@ -119,12 +128,13 @@ LOGIC_NOTE := The logic runs once, without a process corner, and the flow times 
 CORE_VALUES ?= build/signoff/lmpc_core/spec/values.csv
 CORE_RUN ?= signoff run signoff/lmpc_core.toml in .ci/run on a clean clone
 .PHONY: docs
+CORNER_COLUMNS := tt,slow,slow_hot,fast
 docs:
-	$(PYTHON) scripts/results_table.py $(VALUES) README.md --name transmitter --run "$(RUN)" --note "$(NOTE)" $(RESULT_ROWS)
-	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name transmitter --run "$(RUN)" --note "$(NOTE)" $(RESULT_ROWS)
-	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name model --run "$(RUN)" --note "$(MODEL_NOTE)" $(MODEL_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) README.md --name transmitter --run "$(RUN)" --corners $(CORNER_COLUMNS) --note "$(NOTE)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name transmitter --run "$(RUN)" --corners $(CORNER_COLUMNS) --note "$(NOTE)" $(RESULT_ROWS)
+	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name model --run "$(RUN)" --corners $(CORNER_COLUMNS) --note "$(MODEL_NOTE)" $(MODEL_ROWS)
 	$(PYTHON) scripts/results_table.py $(VALUES) doc/datasheet.md --name logic --run "$(RUN)" --corners tt --note "$(LOGIC_NOTE)" $(LOGIC_ROWS)
-	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" --note "The core runs at fixed trim codes 8, 0 and 15." \
+	$(PYTHON) scripts/results_table.py $(CORE_VALUES) doc/datasheet.md --name core --run "$(CORE_RUN)" --corners $(CORNER_COLUMNS) --note "The core runs at fixed trim codes 8, 0 and 15." \
 	    --row "core_startup|Core start-up to 1 %, extracted|at most 300 ns"
 
 # Draw the datasheet plots from a run's folder

@@ -23,6 +23,9 @@ rvref vref_source vref 10k
 * Enable at 10 ns unless the precharge current is off, code 8
 venable enable_source 0 pwl(0 0 10n 0 10.05n {vdd*enable})
 renable enable_source ref_en 50
+* The window bias stays on, so that only the precharge current is off
+vdriver_enable driver_enable_source 0 pwl(0 0 10n 0 10.05n {vdd})
+rdriver_enable driver_enable_source driver_en 50
 vtrim3 trim3_source 0 {vdd}
 vtrim2 trim2_source 0 0
 vtrim1 trim1_source 0 0
@@ -43,7 +46,7 @@ vsend send_source 0 {vdd}
 rsend send_source send 50
 
 * Transmitter blocks
-xdriver clk send hold vdd 0 ref_en prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
+xdriver clk send hold vdd 0 driver_en prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n pulse_driver
 xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out prea_n preb_n away_n disa disa_n disb disb_n dumpa dumpa_n dumpb dumpb_n lmpc_core
 xfilter out ant 0 shaping_filter
 

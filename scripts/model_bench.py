@@ -25,8 +25,9 @@ GRID = (0.25e9, 10e6, 1176)
 # Response window after the firing edge, past the trap's ringing (s)
 WINDOW = 20e-9
 STEP = 1e-12
-# Single-pulse runs: the one follows LEAD zeros, TAIL symbols are kept after it
-SINGLE = {50: {"lead": 3, "tail": 2}, 1000: {"lead": 4, "tail": 21}}
+# Single-pulse runs: the one follows LEAD zeros, and the run ends TAIL after its response window
+LEAD = {50: 3, 1000: 4}
+TAIL = 1e-9
 HOLD_END = 300e-9
 CLOCK_START = 310e-9
 PRR_COUNT = 24
@@ -65,7 +66,7 @@ def code_deck(path, header):
 
 
 def block_deck(path, header, netlist):
-    """Driver, core and ladder with SEND high for one symbol; ipon=0 keeps the reference off."""
+    """Driver, core and ladder with SEND high for one symbol; ipon=0 keeps the reference off and the window bias on."""
     lines = [
         "* argpulsetrim single pulse",
         f".include {header}",
@@ -78,6 +79,8 @@ def block_deck(path, header, netlist):
         "rvref vref_source vref 10k",
         "ven en_s 0 pwl(0 0 30n 0 30.05n {vsup*ipon})",
         "ren en_s ref_en 50",
+        "ven_driver en_driver_s 0 pwl(0 0 30n 0 30.05n {vsup})",
+        "ren_driver en_driver_s driver_en 50",
     ]
     for bit in range(4):
         lines += [f"vtd{bit} td{bit}_s 0 {{vsup*code{bit}}}", f"rtd{bit} td{bit}_s trim{bit} 50"]
@@ -89,7 +92,7 @@ def block_deck(path, header, netlist):
         "vsend send_s 0 pwl(0 0 {tstart+(lead-0.5)*tb} 0 {tstart+(lead-0.5)*tb+50p} {vsup}"
         " {tstart+(lead+0.5)*tb} {vsup} {tstart+(lead+0.5)*tb+50p} 0)",
         "rsend send_s send 50",
-        f"xdriver clk send hold vdd 0 {STORE_PORTS} pulse_driver",
+        f"xdriver clk send hold vdd 0 driver_en {STORE_PORTS} pulse_driver",
         f"xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out {STORE_PORTS} lmpc_core",
         "xfilter out ant 0 shaping_filter",
     ]
@@ -128,13 +131,13 @@ def store_nodes():
 def single_pulse(spice, stores, rate, code, ipon, vdd, temp):
     """One run of the blocks; returns (t, v(ant), the higher store voltage, firing edge, edge before it)."""
     period = 1e-6 / rate
-    lead, tail = SINGLE[rate]["lead"], SINGLE[rate]["tail"]
+    lead = LEAD[rate]
     bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
     tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, **bits}, temp)
     spice.command(f"save v(ant) v(clk) {' '.join(stores)}")
-    stop = CLOCK_START + (lead + tail) * period
+    stop = CLOCK_START + lead * period + WINDOW + TAIL
     started = time.process_time()
-    said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {min(period / 10, 50e-12):.4g}")
+    said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {tx_bench.MAX_STEP:.4g}")
     tx_bench.check_temperature(said, temp)
     t = spice.vector("time")
     clock = tx_bench.crossings(t, spice.vector("v(clk)"), vdd / 2)
@@ -169,7 +172,7 @@ def block_runs(spice, folder, code, vdd, temp):
     spice.load(path)
     stores = store_nodes()
     found = {}
-    for rate in SINGLE:
+    for rate in LEAD:
         on = single_pulse(spice, stores, rate, code, 1, vdd, temp)
         off = single_pulse(spice, stores, rate, code, 0, vdd, temp)
         v_c = store_peak(on[0], on[2], on[3])

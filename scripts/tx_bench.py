@@ -2,7 +2,10 @@
 """Transmitter bench"""
 
 import argparse
+import json
 import os
+import re
+import subprocess
 import sys
 import time
 
@@ -15,10 +18,10 @@ from spice_session import Session, SpiceError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Tester target at 50 Mpps, 27 C and 1.2 V, near the centre of the corner spread and
-# where the ss die trims to its top code
-V_TARGET = 0.235
-# Antenna energy of one pulse of the typical die at code 8 in one 50 Mpps symbol (J)
+# Tester target at 50 Mpps, 27 C and 1.2 V, at the centre of the corner spread
+V_TARGET = 0.225
+# Energy scale of the symbol decision at 50 Mpps (J), set from the typical die at code 8 with the
+# gate-timed window. Half of it separates a one from a zero, under every trimmed die's pulse.
 ENERGY_50 = 2.6e-14
 STORES = 2
 
@@ -27,6 +30,10 @@ EN_RISE = 170e-9
 FIRST_MEASURED = 3
 LATENCY = 2
 RING = 12e-9
+# Largest time step. The error control keeps the steps near 10 ps through the pulses, so the cap
+# only sets how fast the quiet power-up and the gaps at 50 Mpps are crossed. A 1 ns cap stopped a
+# mismatch sample's trim run on a time step too small at a clock edge.
+MAX_STEP = 250e-12
 SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
 # Only nets: device names change once the core is extracted
 NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)"]
@@ -135,7 +142,7 @@ class Bench:
         self.spice.command("save " + " ".join(NODES))
         stop = start + (count + LATENCY) * period
         started = time.process_time()
-        said = self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {min(period / 10, 100e-12):.4g}")
+        said = self.spice.command(f"tran {min(period / 20, 50e-12):.4g} {stop:.6g} 0 {MAX_STEP:.4g}")
         check_temperature(said, temp)
         used = time.process_time() - started
         vectors = {name: self.spice.vector(name) for name in ["time"] + NODES}
@@ -244,10 +251,103 @@ def running_enable(bench, vdd, temp, rate=200, lead=70e-9, after=400e-9):
     print(f"running_settle_ns = {((max(late) - EN_RISE) * 1e9 if late else 0.0):.4g}")
 
 
+def mismatch_sample(header, seed):
+    """True when the run draws a mismatch sample: signoff gives a seed, or the header loads mismatch models."""
+    with open(header) as stream:
+        text = stream.read()
+    return bool(seed) or bool(re.search(r"(?im)^\s*\.lib\s.*_(mismatch|stat|mm)\s*$", text))
+
+
+def worker_rates(rates):
+    """Split the rates between two workers, each taking a slow rate with a fast one."""
+    ordered = sorted(rates)
+    groups = [[], []]
+    for index in range((len(ordered) + 1) // 2):
+        groups[index % 2] += sorted({ordered[index], ordered[-1 - index]})
+    return groups
+
+
+def measure_rates(bench, rates, code, vdd, temp):
+    """Run and measure each rate at the held code; returns the figures by rate."""
+    found = {}
+    for rate in rates:
+        period = 1e-6 / rate
+        vectors = bench.run(period, symbols_needed(rate), 0, code, vdd, temp)
+        settle, overshoot, final = reference_settle(vectors)
+        figures = measure(vectors, period, SYMBOLS[rate], vdd)
+        np.savez(os.path.join(bench.folder, f"psd_{rate}.npz"), freqs_hz=figures.pop("freqs_hz"),
+                 psd_dbm=figures.pop("psd_dbm"))
+        figures.update(hold_settle_ns=settle, hold_overshoot_pct=overshoot, hold_current_ua=final)
+        found[rate] = {name: float(value) if name != "errors" else int(value) for name, value in figures.items()}
+    return found
+
+
+def print_figures(found, rates, code, trim_current):
+    """Print the hold figures of the first rate, every rate's figures and the sum of the symbol errors."""
+    first = found[rates[0]]
+    print(f"hold_settle_ns = {first['hold_settle_ns']:.4g}")
+    print(f"hold_overshoot_pct = {first['hold_overshoot_pct']:.4g}")
+    print(f"hold_current_ua = {first['hold_current_ua']:.4g}")
+    # Compare with the trim run: the hold current follows the designed code ratio at 27 C and 1.2 V
+    drift = (first["hold_current_ua"] / trim_current / trim.CODE_RATIO[code] - 1) * 100
+    print(f"hold_ratio_error_pct = {drift:.3g}")
+    for rate in rates:
+        figures = found[rate]
+        print(f"psd_peak_{rate}_dbm = {figures['psd_peak']:.4f}")
+        print(f"psd_peak_{rate}_ghz = {figures['psd_peak_ghz']:.4f}")
+        print(f"gps_psd_{rate}_dbm = {figures['gps_psd']:.4f}")
+        print(f"power_{rate}_mw = {figures['power']:.4f}")
+        print(f"symbol_errors_{rate} = {figures['errors']}")
+        print(f"send_margin_{rate}_ps = {figures['send_margin_ps']:.4g}")
+        print(f"mirror_headroom_{rate}_mv = {figures['mirror_headroom_mv']:.4g}")
+        print(f"store_imbalance_{rate}_db = {figures['store_imbalance_db']:.4f}")
+        print(f"pulse_energy_{rate}_fj = {figures['pulse_energy_fj']:.4g}")
+    print(f"symbol_errors = {sum(found[rate]['errors'] for rate in rates)}")
+
+
+def run_workers(groups, code, folder):
+    """Measure each group of rates in its own process, session and sub-folder; returns the figures by rate."""
+    workers = []
+    for rates in groups:
+        name = "rates_" + "_".join(map(str, rates))
+        subfolder = os.path.join(folder, name)
+        os.makedirs(subfolder, exist_ok=True)
+        command = [sys.executable, os.path.abspath(__file__), "--worker", "--code", str(code),
+                   "--rates", ",".join(map(str, rates))]
+        sys.stdout.flush()
+        process = subprocess.Popen(command, env=os.environ | {"SIGNOFF_DIR": subfolder}, stdin=subprocess.DEVNULL)
+        workers.append((name, subfolder, process))
+
+    # Wait for both, and stop the other one as soon as one fails
+    try:
+        while True:
+            states = [(name, process.poll()) for name, _, process in workers]
+            failed = [(name, status) for name, status in states if status not in (None, 0)]
+            if failed:
+                raise SpiceError(f"worker {failed[0][0]} exited with {failed[0][1]}")
+            if all(status == 0 for _, status in states):
+                break
+            time.sleep(1)
+    finally:
+        for _, _, process in workers:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    # Collect the figures that each worker wrote
+    found = {}
+    for name, subfolder, _ in workers:
+        with open(os.path.join(subfolder, "figures.json")) as stream:
+            found.update({int(rate): figures for rate, figures in json.load(stream).items()})
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Transmitter bench")
     parser.add_argument("--rates", default="", help="PRRs in Mpps (default: all at tt, 50 and 1000 elsewhere)")
     parser.add_argument("--running-enable", action="store_true", help="only the case of EN rising with the clock running")
+    parser.add_argument("--worker", action="store_true", help="measure the rates at --code and write figures.json")
+    parser.add_argument("--code", type=int, help="held trim code of a worker")
     args = parser.parse_args(argv)
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -257,6 +357,14 @@ def main(argv=None):
     rates = [int(rate) for rate in args.rates.split(",") if rate] or ([50, 200, 500, 1000] if corner == "tt" else [50, 1000])
 
     try:
+        if args.worker:
+            if args.code is None:
+                raise ValueError("a worker needs --code")
+            found = measure_rates(Bench(folder), rates, args.code, vdd, temp)
+            with open(os.path.join(folder, "figures.json"), "w") as stream:
+                json.dump(found, stream, indent=1)
+            return 0
+
         bench = Bench(folder)
         if args.running_enable:
             running_enable(bench, vdd, temp)
@@ -270,33 +378,18 @@ def main(argv=None):
         print(f"trim_code = {code}")
         print(f"hold_current_trim_ua = {trim_current:.4g}")
 
-        errors = 0
-        for rate in rates:
-            period = 1e-6 / rate
-            count = SYMBOLS[rate]
-            vectors = bench.run(period, symbols_needed(rate), 0, code, vdd, temp)
-            if rate == rates[0]:
-                settle, overshoot, final = reference_settle(vectors)
-                print(f"hold_settle_ns = {settle:.4g}")
-                print(f"hold_overshoot_pct = {overshoot:.4g}")
-                print(f"hold_current_ua = {final:.4g}")
-                # Same draw in both runs: the hold current follows the designed code ratio at 27 C and 1.2 V
-                drift = (final / trim_current / trim.CODE_RATIO[code] - 1) * 100
-                print(f"hold_ratio_error_pct = {drift:.3g}")
-            figures = measure(vectors, period, count, vdd)
-            np.savez(os.path.join(folder, f"psd_{rate}.npz"), freqs_hz=figures["freqs_hz"], psd_dbm=figures["psd_dbm"])
-            errors += figures["errors"]
-            print(f"psd_peak_{rate}_dbm = {figures['psd_peak']:.4f}")
-            print(f"psd_peak_{rate}_ghz = {figures['psd_peak_ghz']:.4f}")
-            print(f"gps_psd_{rate}_dbm = {figures['gps_psd']:.4f}")
-            print(f"power_{rate}_mw = {figures['power']:.4f}")
-            print(f"symbol_errors_{rate} = {figures['errors']}")
-            print(f"send_margin_{rate}_ps = {figures['send_margin_ps']:.4g}")
-            print(f"mirror_headroom_{rate}_mv = {figures['mirror_headroom_mv']:.4g}")
-            print(f"store_imbalance_{rate}_db = {figures['store_imbalance_db']:.4f}")
-            print(f"pulse_energy_{rate}_fj = {figures['pulse_energy_fj']:.4g}")
-        print(f"symbol_errors = {errors}")
-    except (SpiceError, ValueError) as error:
+        # Measure a mismatch sample in this session, which alone holds its draw. A corner run draws
+        # nothing, so two workers with fresh sessions measure the same circuit.
+        sample = mismatch_sample(os.environ["SIGNOFF_HEADER"], os.environ.get("SIGNOFF_SEED", ""))
+        if len(rates) > 2 and not sample:
+            groups = worker_rates(rates)
+            print(f"tx: measuring {' and '.join('/'.join(map(str, group)) for group in groups)} Mpps in two workers",
+                  flush=True)
+            found = run_workers(groups, code, folder)
+        else:
+            found = measure_rates(bench, rates, code, vdd, temp)
+        print_figures(found, rates, code, trim_current)
+    except (SpiceError, ValueError, OSError, KeyError) as error:
         print(f"tx: failed: {error}", file=sys.stderr)
         return 1
     return 0

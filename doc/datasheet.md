@@ -20,7 +20,9 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge. The benches run CLK with a 50 % duty cycle, and the 40 % and 60 % ends of the duty-cycle range were not simulated at 1 Gpps. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps, so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 % (pulse bench in the CI run named under Results, schematic driver with the extracted core).
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 205 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge.
+
+The window is timed by a bias current, not by gate delays. The window bias forces VDD/4 across an untrimmed rppd resistor, and 16 copies of its current charge a small capacitor from each rising edge. The dump switch closes where this ramp crosses the dump gate's threshold, and the discharge switch opens one inverter later, so both delays follow the resistor and the capacitor. The bias is enabled with the reference and settles within 110 ns, and it does not depend on the trim code. The transmitter benches run CLK with a 50 % duty cycle. The window bench runs 1 Gpps with CLK high for 40 % of the period, where the discharge switch must open before the dump switch lets go of the store, and the 60 % end of the duty-cycle range was not simulated. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps, so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 % (pulse bench in the CI run named under Results, schematic driver with the extracted core).
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets a store charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
@@ -31,10 +33,10 @@ The precharge reference forces VREF across a trim resistor through an OTA and an
 1. Apply reset, then write code 8 (TRIM_WE with TRIM_D = 8). The register resets to 8, but transmission stays blocked until a write has happened.
 2. At 27 C and 1.2 V, raise EN, wait 300 ns, then send all ones at 50 Mpps.
 3. Measure the peak-to-peak antenna voltage over the pulses after the third (`Vpp8`).
-4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.235`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.235 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
+4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.225`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.225 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in your nonvolatile memory, and write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
-The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.235 V target put the typical die on code 11, the fast die on code 8 and the slow die on code 15.
+The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the earlier 0.235 V target put the typical die on code 11, the fast die on code 8 and the slow die on code 15. With the window timed by the bias and the 0.225 V target, a full sign-off run outside CI (on a clone of the project before its last fixes) put the typical die on code 9, the slow and slow_hot dies on code 13 and the fast die on code 7, and the results tables have not been regenerated from such a run yet.
 
 ![I_P against trim code](trim_current.png)
 

@@ -273,3 +273,11 @@ With the gate-timed window the switch_drive bench at slow gave 16.3 fJ of in-ban
 ## Trim target with the window timed by the bias
 
 With the line timed by the bias, the tester figure at code 8 rose from 185 to 206 mVpp for the typical die and from 128 to 158 mVpp for the ss die, so the ss die left its top code. At the 0.235 V target the corner dies trimmed to codes 10 (tt), 13 (slow and slow_hot) and 7 (fast), and the PSD peak after trim ranged from -50.95 dBm/MHz (slow_hot, 50 Mpps) to -43.15 dBm/MHz (tt, 1 Gpps), a centre of -47.05 dBm/MHz. The target is now 0.225 V, which moves the typical die to code 9 (0.64 dB of PSD lower) and leaves the others on their codes, so the spread is centred near -47.4 dBm/MHz.
+
+## I_P off also turned the window off
+
+The model and feedthrough benches switched I_P off by holding REF_EN low. Once the window bias shared that enable, the line never ramped in those runs, so the switch-charge pulses of the model were wrong and model_agreement read 3.7 dB at tt in a full sign-off run. The driver now takes its own enable in both benches, and the model bench at tt then gave 1.12 dB, and the feedthrough bench 3.6 dB at tt and 1.6 dB at slow_hot.
+
+## Run time with four corners (open)
+
+A full `.ci/run` on a clone of the project with an empty HOME, while other runs shared the machine, took 2910 s: 2532 s for the transmitter's rows and 344 s for its faults. The model bench started only after twelve minutes and was the last to end, so it now follows the tx bench in the configuration. The tx bench at tt measures its rates in two processes (about 9 to 10 minutes of wall time instead of 17), and a 250 ps cap on the time step cut the tx, model and tx200 benches by 11 to 25 % of CPU with the PSD peaks within 0.01 dB. CI under 25 minutes with four corners was not shown, and no clean-clone run of the final commit was made.

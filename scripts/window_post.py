@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pulse_post import crossings  # noqa: E402
+
 RECORDS = {"corner": "window_corner.txt", "nominal": "window_nominal.txt"}
 COLUMNS = ["v(clk)", "v(disa)", "v(disb)", "v(dumpa)", "v(dumpb)", "v(driver_supply)", "v(temperature)"]
 STORES = ["a", "b"]
@@ -19,16 +22,6 @@ SWITCH_LEVEL = 0.4
 OPEN_FRACTION = 0.2
 TEMP_TOLERANCE = 0.01
 SUPPLY_TOLERANCE = 1e-3
-
-
-def crossings(t, v, level, rising=True):
-    above = v >= level
-    if rising:
-        found = np.flatnonzero(above[1:] & ~above[:-1])
-    else:
-        found = np.flatnonzero(~above[1:] & above[:-1])
-    fraction = (level - v[found]) / (v[found + 1] - v[found])
-    return t[found] + fraction * (t[found + 1] - t[found])
 
 
 def first_between(times, start, stop=math.inf):

@@ -89,7 +89,7 @@ rantenna ant 0 50
 .control
 save v(clk) v(send) v(disa) v(disa_n) v(disb) v(disb_n) v(dumpa) v(dumpb) v(prea_n) v(preb_n) v(away_n)
 + v(xcore.xstore.csa) v(xcore.xstore.csb) v(xcore.ip) v(out) v(ant) i(vdriver)
-tran 1p 358n 0 10p
+tran 1p 358n 0 250p
 
 * Write one file for each waveform
 wrdata pulse_clk.txt v(clk)

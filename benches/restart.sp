@@ -94,7 +94,7 @@ rantenna ant 0 50
 
 .control
 save v(ant) v(xcore.xstore.csa) v(xcore.xstore.csb)
-tran 1p 458n 0 20p
+tran 1p 458n 0 250p
 
 * Compare the pulses after the restart with those before the pause
 meas tran steady_high max v(ant) from=345n to=350n

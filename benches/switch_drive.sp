@@ -91,7 +91,7 @@ foreach run 15 1
   alterparam code = $run
   reset
   save v(clk) v(disa) v(disb) v(disa_n) v(disb_n) v(out) v(ant) v(replica_gate) @n.xreplica.nsg13_lv_nmos[vth]
-  tran 1p 412n 0 10p
+  tran 1p 412n 0 250p
 
   * Take the gate drive at the peak of OUT in the pulse at 390 ns
   meas tran out_peak max v(out) from=390n to=392n

@@ -26,16 +26,18 @@ module argpulsetrim_model #(
     real t_lost;       // precharge time lost to the steering at each edge (s)
     real t_settle;     // reference settling to 1 % (s)
     real t_guard;      // stopped-clock guard of the driver (s)
-    real v_high;       // V_C of the large single pulse (V)
-    real v_low;        // V_C of the small single pulse (V)
+    real v_high;       // V_C of the single pulses at 50 Mpps (V)
+    real v_mid;        // V_C of the single pulses at 500 Mpps (V)
+    real v_low;        // V_C of the single pulses at 1000 Mpps (V)
     real i_p [0:15];   // precharge current for each code (A)
     real f_first, f_step;
     int  points;
 
     // Spectra on the grid f_first + k f_step (V s):
-    // H at v_high and v_low for 1 V on the store, and the fixed pulses
-    // that the switches add to a one (F1) and to a zero (F0)
+    // H at v_high, v_mid and v_low for 1 V on the store, and the fixed pulses
+    // that the switches add to a one (F1) and to a zero (F0), each the mean of both stores
     real h_high_re [0:GRID_MAX-1], h_high_im [0:GRID_MAX-1];
+    real h_mid_re  [0:GRID_MAX-1], h_mid_im  [0:GRID_MAX-1];
     real h_low_re  [0:GRID_MAX-1], h_low_im  [0:GRID_MAX-1];
     real f1_re     [0:GRID_MAX-1], f1_im     [0:GRID_MAX-1];
     real f0_re     [0:GRID_MAX-1], f0_im     [0:GRID_MAX-1];
@@ -44,7 +46,7 @@ module argpulsetrim_model #(
     initial begin : read_parameters
         int    file, count, index;
         string path, line, key;
-        real   values [0:7];
+        real   values [0:9];
 
         // Take the file from +model_params= where the bench gives one
         path = PARAMS;
@@ -60,6 +62,7 @@ module argpulsetrim_model #(
             else if (key == "t_settle") count = $sscanf(line, "%s %g", key, t_settle);
             else if (key == "t_guard") count = $sscanf(line, "%s %g", key, t_guard);
             else if (key == "v_high") count = $sscanf(line, "%s %g", key, v_high);
+            else if (key == "v_mid") count = $sscanf(line, "%s %g", key, v_mid);
             else if (key == "v_low") count = $sscanf(line, "%s %g", key, v_low);
             else if (key == "i_p") begin
                 count = $sscanf(line, "%s %d %g", key, index, values[0]);
@@ -71,24 +74,26 @@ module argpulsetrim_model #(
                 if (count != 3) $fatal(1, "argpulsetrim_model: bad line '%s'", line);
                 count = 2;
             end else if (key == "g") begin
-                count = $sscanf(line, "%s %g %g %g %g %g %g %g %g", key, values[0], values[1], values[2],
-                                values[3], values[4], values[5], values[6], values[7]);
-                if (count != 9 || points >= GRID_MAX) $fatal(1, "argpulsetrim_model: bad line '%s'", line);
+                count = $sscanf(line, "%s %g %g %g %g %g %g %g %g %g %g", key, values[0], values[1], values[2],
+                                values[3], values[4], values[5], values[6], values[7], values[8], values[9]);
+                if (count != 11 || points >= GRID_MAX) $fatal(1, "argpulsetrim_model: bad line '%s'", line);
                 h_high_re[points] = values[0];
                 h_high_im[points] = values[1];
-                h_low_re[points]  = values[2];
-                h_low_im[points]  = values[3];
-                f1_re[points]     = values[4];
-                f1_im[points]     = values[5];
-                f0_re[points]     = values[6];
-                f0_im[points]     = values[7];
+                h_mid_re[points]  = values[2];
+                h_mid_im[points]  = values[3];
+                h_low_re[points]  = values[4];
+                h_low_im[points]  = values[5];
+                f1_re[points]     = values[6];
+                f1_im[points]     = values[7];
+                f0_re[points]     = values[8];
+                f0_im[points]     = values[9];
                 points++;
                 count = 2;
             end else $fatal(1, "argpulsetrim_model: unknown key '%s' in %s", key, path);
             if (count != 2) $fatal(1, "argpulsetrim_model: bad line '%s'", line);
         end
         $fclose(file);
-        if (points < 2 || !(c_s > 0.0) || !(v_high > v_low))
+        if (points < 2 || !(c_s > 0.0) || !(v_high > v_mid) || !(v_mid > v_low))
             $fatal(1, "argpulsetrim_model: %s is incomplete", path);
     end
 
@@ -99,7 +104,7 @@ module argpulsetrim_model #(
     endfunction
 
     // One component of a spectrum at f, interpolated on the grid
-    //   part 0..7: Re/Im of H_high, H_low, F1, F0
+    //   part 0..9: Re/Im of H_high, H_mid, H_low, F1, F0
     function automatic real grid_value(input int part, input real f);
         real position, weight, below, above;
         int  k;
@@ -111,29 +116,46 @@ module argpulsetrim_model #(
         case (part)
             0: begin below = h_high_re[k]; above = h_high_re[k + 1]; end
             1: begin below = h_high_im[k]; above = h_high_im[k + 1]; end
-            2: begin below = h_low_re[k];  above = h_low_re[k + 1];  end
-            3: begin below = h_low_im[k];  above = h_low_im[k + 1];  end
-            4: begin below = f1_re[k];     above = f1_re[k + 1];     end
-            5: begin below = f1_im[k];     above = f1_im[k + 1];     end
-            6: begin below = f0_re[k];     above = f0_re[k + 1];     end
+            2: begin below = h_mid_re[k];  above = h_mid_re[k + 1];  end
+            3: begin below = h_mid_im[k];  above = h_mid_im[k + 1];  end
+            4: begin below = h_low_re[k];  above = h_low_re[k + 1];  end
+            5: begin below = h_low_im[k];  above = h_low_im[k + 1];  end
+            6: begin below = f1_re[k];     above = f1_re[k + 1];     end
+            7: begin below = f1_im[k];     above = f1_im[k + 1];     end
+            8: begin below = f0_re[k];     above = f0_re[k + 1];     end
             default: begin below = f0_im[k]; above = f0_im[k + 1]; end
         endcase
         return below + weight * (above - below);
     endfunction
 
     // Pulse spectra, part 0..3: Re G1, Im G1, Re G0, Im G0
-    //   H(f; V_C) = H_low + (H_high - H_low) x,  x = (V_C - v_low) / (v_high - v_low) in [0, 1]
+    //   H(f; V_C) piecewise linear in V_C through H_low at v_low, H_mid at v_mid and H_high at
+    //   v_high, held at the end values outside [v_low, v_high]:
+    //     H = H_low + (H_mid - H_low) x,   x = (V_C - v_low) / (v_mid - v_low)    for V_C < v_mid
+    //     H = H_mid + (H_high - H_mid) x,  x = (V_C - v_mid) / (v_high - v_mid)   otherwise
     //   G1 = V_C H(f; V_C) + F1,  G0 = F0
     function automatic real pulse(input int part, input real f, input real v);
-        real x;
-        x = (v - v_low) / (v_high - v_low);
+        real x, below, above;
+        int  lower, upper;
+        if (v < v_mid) begin
+            x = (v - v_low) / (v_mid - v_low);
+            lower = 4;
+            upper = 2;
+        end else begin
+            x = (v - v_mid) / (v_high - v_mid);
+            lower = 2;
+            upper = 0;
+        end
         if (x < 0.0) x = 0.0;
         if (x > 1.0) x = 1.0;
         case (part)
-            0: return v * (grid_value(2, f) + x * (grid_value(0, f) - grid_value(2, f))) + grid_value(4, f);
-            1: return v * (grid_value(3, f) + x * (grid_value(1, f) - grid_value(3, f))) + grid_value(5, f);
-            2: return grid_value(6, f);
-            default: return grid_value(7, f);
+            0, 1: begin
+                below = grid_value(lower + part, f);
+                above = grid_value(upper + part, f);
+                return v * (below + x * (above - below)) + grid_value(6 + part, f);
+            end
+            2: return grid_value(8, f);
+            default: return grid_value(9, f);
         endcase
     endfunction
 

@@ -25,8 +25,11 @@ GRID = (0.25e9, 10e6, 1176)
 # Response window after the firing edge, past the trap's ringing (s)
 WINDOW = 20e-9
 STEP = 1e-12
-# Single-pulse runs: the one follows LEAD zeros, and the run ends TAIL after its response window
-LEAD = {50: 3, 1000: 4}
+# Single-pulse runs at three of the specification's PRRs: a one follows LEAD zeros and a second
+# one GAP symbols later, so that each store fires once. GAP is odd, and at least WINDOW long so
+# that the two responses do not overlap. The run ends TAIL after the second one's response window.
+LEAD = {50: 3, 500: 3, 1000: 4}
+GAP = {50: 1, 500: 11, 1000: 21}
 TAIL = 1e-9
 HOLD_END = 300e-9
 CLOCK_START = 310e-9
@@ -71,8 +74,8 @@ def block_deck(path, header, netlist):
         "* argpulsetrim single pulse",
         f".include {header}",
         f".include {netlist}",
-        ".options method=gear reltol=1e-4",
-        f".param tb=20n vsup=1.2 ipon=1 lead=3 tstart={CLOCK_START} code3=1 code2=0 code1=0 code0=0",
+        tx_bench.SPICE_OPTIONS,
+        f".param tb=20n vsup=1.2 ipon=1 lead=3 gap=1 tstart={CLOCK_START} code3=1 code2=0 code1=0 code0=0",
         "vsup supply 0 pwl(0 0 20n {vsup})",
         "rsup supply vdd 0.2",
         "vvref vref_source 0 0.2",
@@ -89,8 +92,11 @@ def block_deck(path, header, netlist):
         "rhold hold_s hold 50",
         "vclk clk_s 0 pulse(0 {vsup} {tstart} 50p 50p {tb/2-50p} {tb})",
         "rclk clk_s clk 50",
-        "vsend send_s 0 pwl(0 0 {tstart+(lead-0.5)*tb} 0 {tstart+(lead-0.5)*tb+50p} {vsup}"
+        "* SEND for the symbol after lead zeros and for the one gap symbols later, as two sources in series",
+        "vsend send_s send_mid pwl(0 0 {tstart+(lead-0.5)*tb} 0 {tstart+(lead-0.5)*tb+50p} {vsup}"
         " {tstart+(lead+0.5)*tb} {vsup} {tstart+(lead+0.5)*tb+50p} 0)",
+        "vsend2 send_mid 0 pwl(0 0 {tstart+(lead+gap-0.5)*tb} 0 {tstart+(lead+gap-0.5)*tb+50p} {vsup}"
+        " {tstart+(lead+gap+0.5)*tb} {vsup} {tstart+(lead+gap+0.5)*tb+50p} 0)",
         "rsend send_s send 50",
         f"xdriver clk send hold vdd 0 driver_en {STORE_PORTS} pulse_driver",
         f"xcore vdd 0 vref ref_en trim3 trim2 trim1 trim0 out {STORE_PORTS} lmpc_core",
@@ -129,24 +135,25 @@ def store_nodes():
 
 
 def single_pulse(spice, stores, rate, code, ipon, vdd, temp):
-    """One run of the blocks; returns (t, v(ant), the higher store voltage, firing edge, edge before it)."""
+    """One run of the blocks; returns (t, v(ant), the higher store voltage, the two firing edges, the two
+    edges before the first), the edges of each pair from different stores."""
     period = 1e-6 / rate
-    lead = LEAD[rate]
+    lead, gap = LEAD[rate], GAP[rate]
     bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-    tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, **bits}, temp)
+    tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, "gap": gap, **bits}, temp)
     spice.command(f"save v(ant) v(clk) {' '.join(stores)}")
-    stop = CLOCK_START + lead * period + WINDOW + TAIL
+    stop = CLOCK_START + (lead + gap) * period + WINDOW + TAIL
     started = time.process_time()
     said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {tx_bench.MAX_STEP:.4g}")
     tx_bench.check_temperature(said, temp)
     t = spice.vector("time")
     clock = tx_bench.crossings(t, spice.vector("v(clk)"), vdd / 2)
-    if len(clock) < lead + 1:
+    if len(clock) < lead + gap + 1:
         raise SpiceError(f"only {len(clock)} clock edges in the single-pulse run")
     print(f"model: single pulse at {rate} Mpps, I_P {'on' if ipon else 'off'}: {len(t)} points in "
           f"{time.process_time() - started:.0f} s", flush=True)
     stored = np.maximum(*(spice.vector(store) for store in stores))
-    return t, spice.vector("v(ant)"), stored, clock[lead], clock[lead - 1]
+    return t, spice.vector("v(ant)"), stored, (clock[lead], clock[lead + gap]), (clock[lead - 1], clock[lead - 2])
 
 
 def window(t, v, start):
@@ -166,7 +173,11 @@ def store_peak(t, cs, edge):
 
 
 def block_runs(spice, folder, code, vdd, temp):
-    """Single pulses at 50 and 1000 Mpps with I_P on and off."""
+    """Single pulses at 50, 500 and 1000 Mpps with I_P on and off, one from each store.
+
+    The PSD lines at multiples of the PRR see the mean of the two stores' pulses, so H, V_C and
+    the fixed pulses are the means over both stores.
+    """
     path = os.path.join(folder, "single.sp")
     block_deck(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     spice.load(path)
@@ -175,29 +186,35 @@ def block_runs(spice, folder, code, vdd, temp):
     for rate in LEAD:
         on = single_pulse(spice, stores, rate, code, 1, vdd, temp)
         off = single_pulse(spice, stores, rate, code, 0, vdd, temp)
-        v_c = store_peak(on[0], on[2], on[3])
-        if not v_c > 0.005:
-            raise SpiceError(f"the store reached only {v_c * 1e3:.2f} mV at {rate} Mpps")
-        with_current, without = window(on[0], on[1], on[3]), window(off[0], off[1], off[3])
-        response = (grid_spectrum(with_current) - grid_spectrum(without)) / v_c
-        found[rate] = {"v_c": v_c, "h": response, "off": off}
+        voltages, responses, swings = [], [], []
+        for edge_on, edge_off in zip(on[3], off[3]):
+            v_c = store_peak(on[0], on[2], edge_on)
+            if not v_c > 0.005:
+                raise SpiceError(f"the store reached only {v_c * 1e3:.2f} mV at {rate} Mpps")
+            with_current, without = window(on[0], on[1], edge_on), window(off[0], off[1], edge_off)
+            responses.append((grid_spectrum(with_current) - grid_spectrum(without)) / v_c)
+            voltages.append(v_c)
 
-        # Peak-to-peak of the part that V_C adds, per volt
-        size = min(len(with_current), len(without))
-        swing = np.ptp(with_current[:size] - without[:size]) / v_c
-        print(f"model: {rate} Mpps, V_C {v_c * 1e3:.2f} mV, {swing:.3f} Vpp per volt", flush=True)
+            # Peak-to-peak of the part that V_C adds, per volt
+            size = min(len(with_current), len(without))
+            swings.append(np.ptp(with_current[:size] - without[:size]) / v_c)
+        v_c, swing = float(np.mean(voltages)), float(np.mean(swings))
+        found[rate] = {"v_c": v_c, "h": np.mean(responses, axis=0), "off": off}
+        print(f"model: {rate} Mpps, V_C {voltages[0] * 1e3:.2f} and {voltages[1] * 1e3:.2f} mV, "
+              f"{swings[0]:.3f} and {swings[1]:.3f} Vpp per volt", flush=True)
         print(f"vpp_per_volt_{rate} = {swing:.5g}")
+        print(f"store_swing_ratio_{rate}_db = {20 * np.log10(swings[0] / swings[1]):.4f}")
 
-    # Take the fixed pulses of a one and a zero from the 50 Mpps run without I_P
-    t, ant, _, edge, before = found[50]["off"]
-    fixed_one = grid_spectrum(window(t, ant, edge))
-    fixed_zero = grid_spectrum(window(t, ant, before))
+    # Take the fixed pulses of a one and a zero from the 50 Mpps run without I_P, each the mean of both stores
+    t, ant, _, ones, zeros = found[50]["off"]
+    fixed_one = np.mean([grid_spectrum(window(t, ant, edge)) for edge in ones], axis=0)
+    fixed_zero = np.mean([grid_spectrum(window(t, ant, edge)) for edge in zeros], axis=0)
     return found, fixed_one, fixed_zero
 
 
 def write_parameters(path, corner, currents, code, found, fixed_one, fixed_zero, settle):
     """Parameter file of the model: C_S and the lost precharge time from the two store voltages."""
-    high, low = found[50], found[1000]
+    high, middle, low = found[50], found[500], found[1000]
     period_high, period_low = 1 / 50e6, 1 / 1000e6
     current = currents[code]
 
@@ -206,11 +223,11 @@ def write_parameters(path, corner, currents, code, found, fixed_one, fixed_zero,
     t_lost = period_high - high["v_c"] * c_s / current
     lines = [f"# argpulsetrim model parameters at {corner}, written by scripts/model_bench.py",
              f"c_s {c_s:.6g}", f"t_lost {t_lost:.6g}", f"t_settle {settle:.6g}", f"t_guard {T_GUARD:.6g}",
-             f"v_high {high['v_c']:.6g}", f"v_low {low['v_c']:.6g}"]
+             f"v_high {high['v_c']:.6g}", f"v_mid {middle['v_c']:.6g}", f"v_low {low['v_c']:.6g}"]
     lines += [f"i_p {code} {value:.6g}" for code, value in enumerate(currents)]
     lines.append(f"grid {GRID[0]:.6g} {GRID[1]:.6g}")
     for k in range(GRID[2]):
-        values = (high["h"][k], low["h"][k], fixed_one[k], fixed_zero[k])
+        values = (high["h"][k], middle["h"][k], low["h"][k], fixed_one[k], fixed_zero[k])
         lines.append("g " + " ".join(f"{value.real:.5e} {value.imag:.5e}" for value in values))
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")

@@ -35,6 +35,10 @@ RING = 12e-9
 # mismatch sample's trim run on a time step too small at a clock edge.
 MAX_STEP = 250e-12
 SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
+# Simulator accuracy of the transmitter runs. Against reltol 1e-4, a 1 Gpps run at tt at code 9
+# with reltol 5e-4 took 39 % fewer time points (10,563 against 17,408), moved the PSD peak by
+# 0.03 dB and the power by 0.02 %, and moved the GPS-band figure 1.0 dB up, towards its limit.
+SPICE_OPTIONS = ".options method=gear reltol=5e-4"
 # Only nets: device names change once the core is extracted
 NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)"]
 
@@ -70,7 +74,7 @@ def deck(path, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/cells/argpulsetrim.spice",
-        ".options method=gear reltol=1e-4",
+        SPICE_OPTIONS,
         f".param tb=20n ones=1 vsup=1.2 tstart={CLOCK_START} code3=1 code2=0 code1=0 code0=0",
         "",
         "* supply ramp and reference",
@@ -157,8 +161,12 @@ def edges(vectors, vdd):
 
 
 def tester_figure(bench, vdd_trim=1.2, temp_trim=27.0):
-    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse, and the hold current."""
-    vectors = bench.run(20e-9, FIRST_MEASURED + 5, 1, 8, vdd_trim, temp_trim)
+    """Peak-to-peak antenna voltage at code 8, all ones at 50 Mpps, after the third pulse, and the hold current.
+
+    The run ends a symbol after the fifth pulse, so the figure spans the fourth and the fifth, one
+    from each store.
+    """
+    vectors = bench.run(20e-9, FIRST_MEASURED + 2, 1, 8, vdd_trim, temp_trim)
     clock = edges(vectors, vdd_trim)
     current = reference_settle(vectors)[2]
     return trim.peak_to_peak(vectors["time"], vectors["v(ant)"], clock[LATENCY + 3]), current

@@ -46,9 +46,9 @@ Every PSD figure is computed from the antenna voltage of a transistor-level tran
 
 ## Model
 
-`model/argpulsetrim_model.sv` is a real-number SystemVerilog model of the macro. It maps the PRR and the trim code to V_C = I_P(code) (T_b - t_l) / C_S, where t_l is the precharge time lost to the steering at each edge, and to the pulse spectra G1 = V_C H(f; V_C) + F1 for a one and G0 = F0 for a zero. F1 and F0 are the fixed pulses that the switches add with I_P off. H is taken at two store voltages and interpolated, because the discharge switch compresses the large pulses of low PRRs. The model forms the PSD peak in 1 MHz bins exactly as `scripts/psd.py` does. Its clocked port turns SEND, HOLD, REF_EN and TRIM into one pulse energy per symbol, with the reference's settling and the stopped-clock guard, and the logic testbench runs tx_control's RTL against it. The model does not limit V_C at the mirror's compliance, so it holds only for clock stops shorter than the guard.
+`model/argpulsetrim_model.sv` is a real-number SystemVerilog model of the macro. It maps the PRR and the trim code to V_C = I_P(code) (T_b - t_l) / C_S, where t_l is the precharge time lost to the steering at each edge, and to the pulse spectra G1 = V_C H(f; V_C) + F1 for a one and G0 = F0 for a zero. F1 and F0 are the fixed pulses that the switches add with I_P off. H is taken at the store voltages of 50, 500 and 1000 Mpps and interpolated piecewise linearly in V_C, because the antenna swing per volt of V_C is not monotonic: the discharge switch compresses the large pulses of low PRRs, and at the smallest store voltages the switch charge takes part of the pulse. H, V_C and the fixed pulses are each the mean of the two stores. The model forms the PSD peak in 1 MHz bins exactly as `scripts/psd.py` does. Its clocked port turns SEND, HOLD, REF_EN and TRIM into one pulse energy per symbol, with the reference's settling and the stopped-clock guard, and the logic testbench runs tx_control's RTL against it. The model does not limit V_C at the mirror's compliance, so it holds only for clock stops shorter than the guard.
 
-The `model` bench takes the parameters at each corner from block runs: the reference's code sweep (I_P for every code, schematic), single pulses of the driver, the extracted core and the ladder at 50 Mpps and 1 Gpps with I_P on and off, and the trim run. It then runs the trimmed macro at 200 Mpps, runs the model in Icarus over 24 PRRs from 50 Mpps to 1 Gpps, and compares the two at 200 Mpps.
+The `model` bench takes the parameters at each corner from block runs: the reference's code sweep (I_P for every code, schematic), single pulses of the driver, the extracted core and the ladder at 50, 500 and 1000 Mpps with I_P on and off, one from each store, and the trim run. It then runs the trimmed macro at 200 Mpps, runs the model in Icarus over 24 PRRs from 50 Mpps to 1 Gpps, and compares the two at 200 Mpps.
 
 ![PSD peak against PRR from the model](psd_prr.png)
 

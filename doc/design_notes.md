@@ -266,6 +266,12 @@ Because the line starts a gate ahead of c0 and the window opens at c0, the DIS w
 
 The two stores' pulse energies differed by 0.64 dB at tt and 1.28 dB at slow_hot with the gate-timed window. Hand runs of both stores' gate waveforms (50 Mpps, all ones, code 15) found the cause in the window gates. Their NAND3 stacks had c0 at the top and FIRE at the bottom. In the gate of the store that did not fire, a race at the falling edge between FIRE falling and the DIS-end tap rising left 0.29 V on one stack node of store B's gate and 0 V on store A's, and the charge on the shared tap made store B's DIS 12 to 15 ps wider and its pulse 0.7 dB weaker at slow_hot. V_C, I_P and the switches agree within 0.55 %. The line timed by the bias brought the difference to 0.31 dB at tt, 0.19 dB at slow_hot and 0.38 dB at fast (tx runs after trim), against the 0.3 dB of the row store_energy_balance. Moving FIRE next to the output equalises the two windows within 2 ps, but it also delays DIS by 20 to 30 ps and so narrows every window. With the line capacitor raised to keep the tt window, the slow die lost its dump at 1 Gpps, and without it the slow MOS and fast passive crossing lost its windows, so the reorder was not kept. store_energy_balance is pending.
 
+The same gates make the stores unequal at 200 Mpps, where it weighs more. A tx run at slow and 200 Mpps (code 13, outside CI, store voltages saved) gave 63.5 mVpp for every pulse of one store and 52.4 mVpp for the other's, with V_C at 123.0 and 123.3 mV at the firing edges. The driver alone at slow (all ones at 200 Mpps, the core's gates as capacitors) gave a DIS 250 ps wide for store A and 273 ps for store B, and DUMP rising at the same time for both, so store B's discharge switch is still on for 23 ps more while its store is being dumped. At the rising edge the idle window gate's two stack nodes sat at -0.07 V in store A's gate and at 0.31 V in store B's: which of FIRE and the line's reset moves first after the falling edge still differs between the two gates, because FIRE of one store is taken from M and of the other from M through one more inverter. The shared c0 and line taps then load differently in the two kinds of symbol. This is not yet mended: the next build clears both stack nodes of both gates while CLK is low, or takes both FIRE signals through the same number of gates.
+
+## Model with one store at each rate
+
+With the window bias kept on in the runs without I_P, the model bench read 1.73 dB at slow against the transistors at 200 Mpps in a full sign-off run (model_agreement, at most 1.5 dB). Two causes were found. The single pulses at 50 and 1000 Mpps fired after 3 and 4 zeros, so they came from different stores, and the stores differ at slow (above). And the antenna swing per volt of V_C is not monotonic in V_C: at slow it was 0.30 V per volt at 50 Mpps (V_C 541 mV), 0.41 at 500 Mpps (50 mV) and 0.37 at 1 Gpps (27 mV), so no straight line between the two ends reaches the middle. Taking both stores at the two old rates alone made the figure worse (2.88 dB at slow). The model bench now fires one pulse from each store at 50, 500 and 1000 Mpps, the second an odd number of symbols after the first and at least the 20 ns response window later, and the model interpolates H piecewise linearly in V_C through the three. H, V_C and the fixed pulses are each the mean of the two stores, which is what the lines at multiples of the PRR see. 200 Mpps, where the row compares, is not one of the three. With single pulses at 200 Mpps as the middle point instead, the same PSD computed by hand from the block runs at slow lay 1.5 dB above the transistors, so the agreement does not come from sampling H at the compared rate. At slow with reltol 1e-4, the model with the three rates read 0.33 dB. With the three rates, the model bench (signoff sim at reltol 3e-4, each corner alone) gave 0.48 dB at tt, 0.09 at slow, 0.47 at slow_hot and 0.33 at fast, and the model's PRR sweep varied by 4.07 dB at tt.
+
 ## Switch compression exposed by the shorter window
 
 With the gate-timed window the switch_drive bench at slow gave 16.3 fJ of in-band energy at code 15 and 2.7 fJ at code 1, 1.0 dB of compression. With the line timed by the bias it gave 22.9 fJ and 6.8 fJ: the large pulse gained 1.5 dB and the small one 4.0 dB, so the compression that the longer window had hidden now reads 3.5 dB. The row switch_compression was already pending, and its figure is updated there.

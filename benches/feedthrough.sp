@@ -85,7 +85,7 @@ rantenna ant 0 50
 save v(clk) v(ant)
 
 * Run with the precharge current on
-tran 1p 380n 0 250p
+tran 1p 360n 0 250p
 wrdata feedthrough_on_clk.txt v(clk)
 wrdata feedthrough_on_ant.txt v(ant)
 echo "feedthrough: run with I_P written"
@@ -93,7 +93,7 @@ echo "feedthrough: run with I_P written"
 * Run again with REF_EN held low, so only gate charge reaches the antenna
 alterparam enable=0
 reset
-tran 1p 380n 0 250p
+tran 1p 360n 0 250p
 wrdata feedthrough_off_clk.txt v(clk)
 wrdata feedthrough_off_ant.txt v(ant)
 echo "feedthrough: run without I_P written"

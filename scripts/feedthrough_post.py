@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import psd  # noqa: E402
 
 SETTLE = 8
-PERIODS = 40
+PERIODS = 20
 
 
 def rising_edges(t, v, level):

@@ -20,8 +20,8 @@ import trim_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN_DIR = "build/signoff/argpulsetrim/spec"
-CORNERS = ["tt", "slow", "fast"]
-COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+CORNERS = ["tt", "slow", "slow_hot", "fast"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "slow_hot": "tab:orange", "fast": "tab:green"}
 RATES = [50, 1000]
 PRR_TICKS = [50, 100, 200, 500, 1000]
 SIZE = (7.0, 4.2)
@@ -51,9 +51,13 @@ def shown(path):
 
 
 def load_psd(run, corner, rate):
-    path = Path(run) / "tx" / corner / f"psd_{rate}.npz"
-    if not path.is_file():
-        raise InputError(f"no PSD at {path}")
+    # The tx bench at tt measures its rates in worker sub-folders (rates_*)
+    folder = Path(run) / "tx" / corner
+    found = [folder / f"psd_{rate}.npz"] + sorted(folder.glob(f"rates_*/psd_{rate}.npz"))
+    found = [path for path in found if path.is_file()]
+    if len(found) != 1:
+        raise InputError(f"{len(found)} PSD files for {rate} Mpps under {folder}, one expected")
+    path = found[0]
     try:
         with np.load(path) as data:
             freqs = np.asarray(data["freqs_hz"], float)

@@ -132,7 +132,7 @@ Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit cb
 
 ### Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the pulse-to-pulse noise is an estimate from a `.noise` run of the reference at code 8 (the `reference_noise` bench). Its output noise, integrated over one symbol with the symbol's sinc window, gives the charge noise on a store. In the CI run named in the tables, at tt and code 8 (I_P = 112 uA), the I_P noise integrated from 1 kHz to 10 GHz is 513 nA rms, and the charge of one symbol varies by 856 ppm rms at 50 Mpps and 1301 ppm rms at 1 Gpps (1337 ppm at slow, 1251 ppm at fast, row `pulse_noise`). That is about 0.01 dB of pulse amplitude, far under the 1 dB trim step, and the continuous spectrum that it adds lies more than 80 dB under the lines in a 1 MHz bin. A hand run of the same deck that listed each device's share put most of it at 1 Gpps in the mirror outputs and the OTA, and at 50 Mpps in the OTA and the 1/f noise of the trim resistors. The estimate loads the reference with the store's away switch, which is counted, while the discharge and dump switches and the driver are not.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the pulse-to-pulse noise is an estimate from a `.noise` run of the reference at code 8 (the `reference_noise` bench). Its output noise, integrated over one symbol with the symbol's sinc window, gives the charge noise on a store. In the CI run named in the tables, at tt and code 8 (I_P = 112 uA), the I_P noise integrated from 1 kHz to 10 GHz is 513 nA rms, and the charge of one symbol varies by 856 ppm rms at 50 Mpps and 1301 ppm rms at 1 Gpps (1337 ppm at slow, 1469 ppm at slow_hot, 1251 ppm at fast, row `pulse_noise`). That is about 0.01 dB of pulse amplitude, far under the 1 dB trim step, and the continuous spectrum that it adds lies more than 80 dB under the lines in a 1 MHz bin. A hand run of the same deck that listed each device's share put most of it at 1 Gpps in the mirror outputs and the OTA, and at 50 Mpps in the OTA and the 1/f noise of the trim resistors. The estimate loads the reference with the store's away switch, which is counted, while the discharge and dump switches and the driver are not.
 
 ## Limitations
 

@@ -36,12 +36,13 @@ RING = 12e-9
 MAX_STEP = 250e-12
 SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
 # Simulator accuracy of the transmitter runs, a trade of accuracy for CI time. Against reltol 1e-4,
-# reltol 5e-4 took 39 % fewer time points in a 1 Gpps run at tt (code 9) and 34 % fewer in a 50 Mpps
-# run at slow_hot (code 13), and less CPU time at each. It moved the PSD peak by +0.03 dB
-# at tt and by -0.48 dB at slow_hot, where the pulse energy fell by 10 % (2e-4: -0.03 dB and -1.7 %;
-# 3e-4: -0.21 dB and -4.4 %, but a clean-clone CI run of 24.6 minutes on 8 cores), and the GPS-band figure rose 1.0 dB
-# at 1 Gpps at tt. The likely cause is that the gear method damps the ladder's ringing more over
-# the longer steps of a looser tolerance; this was not checked further.
+# reltol 5e-4 took 39 % fewer time points in a 1 Gpps run at tt (code 9) and 34 % fewer in a
+# 50 Mpps run at slow_hot (code 13), and in CI each point cost less CPU than at 3e-4. It moved the
+# PSD peak by +0.03 dB at tt and by -0.48 dB at slow_hot, where the pulse energy fell by 10 %, and
+# the GPS-band figure by +1.0 dB at 1 Gpps at tt. 2e-4 moved the slow_hot figures by -0.03 dB and
+# -1.7 %, and 3e-4 by -0.21 dB and -4.4 %, but its clean-clone CI run took 24.6 minutes on 8 cores.
+# The likely cause is that the gear method damps the ladder's ringing more over the longer steps
+# of a looser tolerance; this was not checked further.
 SPICE_OPTIONS = ".options method=gear reltol=5e-4"
 # Only nets: device names change once the core is extracted
 NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)"]

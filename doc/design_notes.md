@@ -292,7 +292,9 @@ The CI of commit 64df698 took 2436 s. signoff starts the benches in the order of
 
 - The deck benches (pulse, feedthrough, restart, switch_drive) capped their time step at 10 or 20 ps through the 300 ns in which the reference settles. At 250 ps, like the transmitter benches, their rows' figures moved by at most 0.005 mV, 0.001 in the ratios, 0.0002 V and 0.006 dB (signoff sim at tt and slow, and switch_drive at slow, against a full run of 64df698), and in the CI run of f8d3b0b they took 1.0 to 4.8 minutes a corner, against 3.4 to 11.8 in that full run, which shared the machine with other runs. The feedthrough bench now averages 20 settled periods instead of 40 and stops at 360 ns; its margin at tt moved from 3.633 to 3.656 dB.
 - The trim run stops a symbol after the fifth pulse, so the tester figure spans one pulse of each store, and takes about 4,600 time points instead of 7,800.
-- The transmitter runs (tx, tx200 and the model bench's) use reltol 3e-4 instead of 1e-4. In a 1 Gpps run at tt this took 29 % fewer time points and moved the PSD peak by +0.05 dB; in a 50 Mpps run at slow_hot it took 25 % fewer and moved the PSD peak by -0.21 dB and the pulse energy by -4.4 %. reltol 5e-4 saved more (39 % at tt) but moved the slow_hot figures by -0.48 dB and -10 % and was not kept; 2e-4 moved them by -0.03 dB.
+- The transmitter runs (tx, tx200 and the model bench's) use reltol 5e-4 instead of 1e-4. In a 1 Gpps run at tt this took 39 % fewer time points and moved the PSD peak by +0.03 dB and the GPS-band figure 1.0 dB up; in a 50 Mpps run at slow_hot (code 13) it took 34 % fewer and moved the PSD peak by -0.48 dB and the pulse energy by -10 %. reltol 2e-4 moved the slow_hot figures by -0.03 dB and -1.7 %, and 3e-4 by -0.21 dB and -4.4 %, but the clean-clone run of commit 8a4cd26 at 3e-4 took 1479 s (24.6 minutes, 169 CPU-minutes), too close to the 25 minutes of CI, because a tighter tolerance also costs more CPU at each time point (27.6 against 20.5 ms at slow and 1 Gpps). So the PSD figures of CI carry this tolerance: at slow_hot they lie up to 0.5 dB under those of reltol 1e-4, on the side of the -54 dBm/MHz floor, which stays more than 2.5 dB away; at tt, where the -41.3 dBm/MHz limit is nearest, they agree within 0.03 dB.
 - The window rows come first among the project's rows, so that their benches do not end the run alone.
 
-The clean-clone run of commit f8d3b0b (reltol 5e-4) took 1321 s of wall time and 151 CPU-minutes on 8 cores: 1141 s for the transmitter's rows, 130 s for its faults and 12 s for the core's rows. The run of commit cbd0caa (reltol 3e-4) took 1978 s and 209 CPU-minutes, but eight other simulations shared the machine for part of it, and its time points cost up to 60 % more CPU each than in the run before; its figures are the ones in the results tables. Per bench, the run of f8d3b0b spent about 43 CPU-minutes on the ten tx200 samples, 34 on the model bench at four corners, 35 on the tx bench (28 of wall time at the four corners and the two workers at tt), 19 on feedthrough, 7 each on restart and window, 5 on pulse and under 2 on each of the others, taken from each run folder's first and last file times.
+The clean-clone run of commit f8d3b0b (reltol 5e-4, before the last two changes) took 1321 s of wall time and 151 CPU-minutes on 8 cores: 1141 s for the transmitter's rows, 130 s for its faults and 12 s for the core's rows. Per bench it spent about 43 CPU-minutes on the ten tx200 samples, 34 on the model bench at four corners, 35 on the tx bench (28 of wall time at the four corners and the two workers at tt), 19 on feedthrough, 7 each on restart and window, 5 on pulse and under 2 on each of the others, taken from each run folder's first and last file times. The run of commit cbd0caa (reltol 3e-4) took 1978 s and 209 CPU-minutes while eight other simulations shared the machine for part of it; its time points cost up to 60 % more CPU each than in the run before.
+
+The clean-clone run of commit a6158df with an empty HOME, whose figures are in the results tables, took 1410 s (23.5 minutes) of wall time and 164 CPU-minutes on 8 cores: 1211 s for the transmitter's rows, 142 s for its faults and 14 s for the core's rows, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. Its tx runs took the same time points as those of f8d3b0b but 23 to 53 % more CPU, with nothing else running, so the machine's speed alone moves CI by a few minutes and the margin under 25 minutes is small. There, the model bench gave 0.21, 0.005, 0.61 and 0.37 dB against the transistors at tt, slow, slow_hot and fast, and the model's PRR sweep varied by 3.94 dB at tt.

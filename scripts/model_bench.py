@@ -26,10 +26,9 @@ GRID = (0.25e9, 10e6, 1176)
 WINDOW = 20e-9
 STEP = 1e-12
 # Single-pulse runs at three of the specification's PRRs: a one follows LEAD zeros and a second
-# one GAP symbols later, so that each store fires once. GAP is odd, and at least WINDOW long so
-# that the two responses do not overlap. The run ends TAIL after the second one's response window.
+# one gap(rate) symbols later, so that each store fires once. The run ends TAIL after the second
+# one's response window.
 LEAD = {50: 3, 500: 3, 1000: 4}
-GAP = {50: 1, 500: 11, 1000: 21}
 TAIL = 1e-9
 HOLD_END = 300e-9
 CLOCK_START = 310e-9
@@ -134,26 +133,33 @@ def store_nodes():
     return [f"v(xcore.xstore_cs{name})" if drawn else f"v(xcore.xstore.cs{name})" for name in "ab"]
 
 
+def gap(rate):
+    """Symbols from the first one to the second: odd, so that the other store fires, and at least
+    WINDOW long, so that the two responses do not overlap."""
+    symbols = math.ceil(WINDOW * rate * 1e6 - 1e-9)
+    return symbols if symbols % 2 else symbols + 1
+
+
 def single_pulse(spice, stores, rate, code, ipon, vdd, temp):
     """One run of the blocks; returns (t, v(ant), the higher store voltage, the two firing edges, the two
     edges before the first), the edges of each pair from different stores."""
     period = 1e-6 / rate
-    lead, gap = LEAD[rate], GAP[rate]
+    lead, later = LEAD[rate], gap(rate)
     bits = {f"code{bit}": (code >> bit) & 1 for bit in range(4)}
-    tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, "gap": gap, **bits}, temp)
+    tx_bench.set_run(spice, {"tb": period, "vsup": vdd, "ipon": ipon, "lead": lead, "gap": later, **bits}, temp)
     spice.command(f"save v(ant) v(clk) {' '.join(stores)}")
-    stop = CLOCK_START + (lead + gap) * period + WINDOW + TAIL
+    stop = CLOCK_START + (lead + later) * period + WINDOW + TAIL
     started = time.process_time()
     said = spice.command(f"tran {min(period / 20, 20e-12):.4g} {stop:.6g} 0 {tx_bench.MAX_STEP:.4g}")
     tx_bench.check_temperature(said, temp)
     t = spice.vector("time")
     clock = tx_bench.crossings(t, spice.vector("v(clk)"), vdd / 2)
-    if len(clock) < lead + gap + 1:
+    if len(clock) < lead + later + 1:
         raise SpiceError(f"only {len(clock)} clock edges in the single-pulse run")
     print(f"model: single pulse at {rate} Mpps, I_P {'on' if ipon else 'off'}: {len(t)} points in "
           f"{time.process_time() - started:.0f} s", flush=True)
     stored = np.maximum(*(spice.vector(store) for store in stores))
-    return t, spice.vector("v(ant)"), stored, (clock[lead], clock[lead + gap]), (clock[lead - 1], clock[lead - 2])
+    return t, spice.vector("v(ant)"), stored, (clock[lead], clock[lead + later]), (clock[lead - 1], clock[lead - 2])
 
 
 def window(t, v, start):

@@ -42,7 +42,7 @@ The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15),
 
 ## PSD method
 
-Every PSD figure is computed from the antenna voltage of a transistor-level transient, not swept. `scripts/psd.py` estimates the averaged response to a one and to a zero by least squares from the known PRBS7 bits, using 16 symbols at 50 Mpps, 32 at 200 and 500 Mpps and 64 at 1 Gpps after the reference has settled. The symbols sent before the fitted window enter the fit as known history, because the trap rings for longer than a symbol at high rates. From the spectra of the two responses it forms the one-sided OOK PSD with p = 0.5, as lines at multiples of the PRR plus the continuous part, and sums both into 1 MHz bins. The antenna is taken as 0 dBi, so the PSD is the EIRP density. The antenna load is a 150 fF pad, the kit's ESD diodes and 50 ohm. The transmitter runs use ngspice's gear method at reltol 5e-4, chosen to keep the sign-off under 25 minutes: against reltol 1e-4 it moved the PSD peak by +0.03 dB at tt and 1 Gpps and by -0.48 dB at slow_hot and 50 Mpps, and the GPS-band figure by +1.0 dB at tt and 1 Gpps.
+Every PSD figure is computed from the antenna voltage of a transistor-level transient, not swept. `scripts/psd.py` estimates the averaged response to a one and to a zero by least squares from the known PRBS7 bits, using 16 symbols at 50 Mpps, 32 at 200 and 500 Mpps and 64 at 1 Gpps after the reference has settled. The symbols sent before the fitted window enter the fit as known history, because the trap rings for longer than a symbol at high rates. From the spectra of the two responses it forms the one-sided OOK PSD with p = 0.5, as lines at multiples of the PRR plus the continuous part, and sums both into 1 MHz bins. The antenna is taken as 0 dBi, so the PSD is the EIRP density. The antenna load is a 150 fF pad, the kit's ESD diodes and 50 ohm. The transmitter runs use ngspice's gear method at reltol 5e-4, chosen to keep the sign-off under 25 minutes. In tx runs outside CI with the core extracted (a 1 Gpps run of the typical die at code 9 and a 50 Mpps run of the ss die at 85 C at code 13), against reltol 1e-4 it moved the PSD peak by +0.03 dB at tt and 1 Gpps and by -0.48 dB at slow_hot and 50 Mpps, and the GPS-band figure by +1.0 dB at tt and 1 Gpps.
 
 ## Model
 
@@ -136,4 +136,4 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Limitations
 
-At 1 Gpps the gate charge of the discharge switches is comparable with the pulse, so the signal stands only 1.7 to 3.7 dB above the PSD with I_P off (feedthrough bench, CI run named under Results, core extracted), against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The discharge switch also compresses the large pulses of low PRRs: the in-band energy per V_C^2 at code 15 lies 3.5 dB under that at code 1 at slow (switch_drive bench), against 1 dB. The PSD peak therefore rises by 4.2 dB from 50 Mpps to 1 Gpps at tt in the transistor runs, and the model's sweep varies by 3.9 dB, against the 3 dB stretch goal (same run). The window is timed by the bias current, but its DIS-to-DUMP delay still moves 22 % at slow and 11 % at slow_hot against the same die at 27 C and 1.2 V, against 10 %, mostly with the supply, and the ss die's window at 27 C and 1.2 V is 259 ps wide, 3 ps over the typical die's 205 ps plus 25 %. The two stores' pulse energies at 50 Mpps differ by 0.37 dB at tt and 0.38 dB at fast, against 0.3 dB, and by 0.68 dB at slow_hot, where the simulator's tolerance accounts for much of it (0.19 dB at reltol 1e-4), because the idle window gate's stack starts each symbol from a state that differs between the stores. At the slow MOS and fast passive crossing (ss, 1.08 V, -40 C, passives bcs; `make crossings`, schematic core, run outside CI) some windows close before they have opened, and ones are lost. `signoff/pending` lists what is still open, with its figures.
+At 1 Gpps the gate charge of the discharge switches is comparable with the pulse, so the signal stands only 1.7 to 3.7 dB above the PSD with I_P off (feedthrough bench, CI run named under Results, core extracted), against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The discharge switch also compresses the large pulses of low PRRs: the in-band energy per V_C^2 at code 15 lies 3.5 dB under that at code 1 at slow (switch_drive bench, same run, core extracted), against 1 dB. The PSD peak therefore rises by 4.2 dB from 50 Mpps to 1 Gpps at tt in the transistor runs, and the model's sweep varies by 3.9 dB, against the 3 dB stretch goal (same run). The window is timed by the bias current, but in the same run (window bench, core extracted) its DIS-to-DUMP delay still moves 22 % at slow and 11 % at slow_hot against the same die at 27 C and 1.2 V, against 10 %, mostly with the supply, and the ss die's window at 27 C and 1.2 V is 259 ps wide, 3 ps over the typical die's 205 ps plus 25 %. In the same run the two stores' pulse energies at 50 Mpps differ by 0.37 dB at tt and 0.38 dB at fast, against 0.3 dB, and by 0.68 dB at slow_hot, where the simulator's tolerance accounts for much of it (0.19 dB at reltol 1e-4 in an earlier full sign-off run outside CI), because the idle window gate's stack starts each symbol from a state that differs between the stores. At the slow MOS and fast passive crossing (ss, 1.08 V, -40 C, passives bcs; `make crossings`, schematic core, run outside CI) some windows close before they have opened, and ones are lost. `signoff/pending` lists what is still open, with its figures.

@@ -2,7 +2,7 @@
 * Stores A and B take turns. At each rising CLK edge the toggle moves I_P to
 * the store that was dumped during the symbol just ended, and the other store
 * fires. For a one its DIS rises about 310 ps after the edge, its DUMP rises
-* about 165 ps later while DIS is still high, and DIS falls about 205 ps after
+* about 150 ps later while DIS is still high, and DIS falls about 200 ps after
 * it rose (tt). The fired store stays dumped until shortly after the falling
 * edge and floats empty until its next precharge. HOLD, or a clock stopped for about 40 ns, keeps both
 * stores dumped and I_P in the away path. Each complement leaves through as
@@ -21,7 +21,7 @@ xin2 ck_b c0 VDD VSS drv_inv wn=3u wp=6u ; drives both window gates, both dump g
 * gate's threshold and DIS ends one inverter later.
 xbias VDD VSS REF_EN vbp window_bias
 xws ck_b wline VDD VSS vbp drv_starved
-xwc wline VSS cap_cmim w=3.6u l=3.6u ; about 20 fF, most of the line's load, sets the window with the bias resistor
+xwc wline VSS cap_cmim w=2.65u l=2.65u ; about 11 fF, with about 15 fF of gates and junctions, sets the window with the bias resistor
 xwo wline wline_b VDD VSS drv_inv wn=1u wp=2u ; reads the line near VDD/2, after the dump gate
 
 * guard reset pulse taps
@@ -68,8 +68,11 @@ xqb q qbb VDD VSS drv_inv wn=1u wp=2u
 * fire the store that precharged, for a one
 xgfirea send_n m_b firea VDD VSS drv_nor2 wn=0.5u wp=2u
 xgfireb send_n m fireb VDD VSS drv_nor2 wn=0.5u wp=2u
-xgdisa c0 wline_b firea dis_a_x VDD VSS drv_nand3 wn=3u wp=2u
-xgdisb c0 wline_b fireb dis_b_x VDD VSS drv_nand3 wn=3u wp=2u
+* Keep the line at the bottom of each stack. Higher up, the idle gate's load
+* on it depended on whether that store fired a one or a zero last, and a one
+* after a zero got a window up to 55 ps shorter at slow_hot.
+xgdisa c0 firea wline_b dis_a_x VDD VSS drv_nand3 wn=3u wp=2u
+xgdisb c0 fireb wline_b dis_b_x VDD VSS drv_nand3 wn=3u wp=2u
 
 * dump the fired store from the ramp to the falling edge
 * M is delayed, so that c0 ends the dump before M names the next store.

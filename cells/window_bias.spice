@@ -31,5 +31,6 @@ xrw fb VSS VSS rppd w=0.5u l=57u b=0 ; 30 kohm for 10 uA, rppd needs no temperat
 * PMOS diode for the starved stages
 xmdiode VBP VBP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a sixteenth of a starved source
 xmoff VBP REF_EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off state only
+xbypass VBP VDD cap_cmim w=20u l=20u ; holds VBP while the starved stages switch
 xwvbp VBP VSS cparasitic c=5f
 .ends window_bias

@@ -240,17 +240,18 @@ The first starved stage had its switch between the rail and the current source. 
 
 The line charges a 20 fF cap_cmim (with about 15 fF of gates and junctions) at 16 times the bias current from ck_b, a gate ahead of c0. The dump gate reads the ramp, and an inverter one gate later ends DIS. The window bench (1 Gpps, CLK high for 40 % of the period) compares each corner with the same die at 27 C and 1.2 V:
 
-| | gate-timed line | line timed by the bias |
-|---|---|---|
-| DIS width, tt | 203 ps | 205 ps |
-| DIS to DUMP, tt | 136 ps | 163 ps |
-| DIS to DUMP move, slow | +45 % | +22 % |
-| DIS to DUMP move, slow_hot | +46 % | +11 % |
-| DIS width move, slow | +16 % | +11 % |
-| DIS width move, fast | not run | -9 % |
-| DIS open before DUMP lets go, slow_hot | 55 ps | 102 ps |
+| | gate-timed line | line timed by the bias | bottom of the window gates, VBP held |
+|---|---|---|---|
+| DIS width, tt | 203 ps | 205 ps | 202 ps |
+| DIS to DUMP, tt | 136 ps | 163 ps | 150 ps |
+| DIS to DUMP move, slow | +45 % | +22 % | +16.2 % |
+| DIS to DUMP move, slow_hot | +46 % | +11 % | +1.3 % |
+| DIS width move, slow | +16 % | +11 % | +10.0 % |
+| DIS width move, slow_hot | not run | 0 % | -14.0 % |
+| DIS width move, fast | not run | -9 % | -9.7 % |
+| DIS open before DUMP lets go, slow_hot | 55 ps | 102 ps | 174 ps |
 
-The window follows the bias resistor far better than before, but the DIS-to-DUMP delay still moves 22 % at slow against the row's 10 %. Driver-alone runs at ss with the passives at wcs show where it comes from: from 1.2 V to 1.08 V at 27 C the delay grows 17 %, and from 27 C to -40 C at 1.2 V only 3 %. The dump gate reads the ramp with a stack of three NMOS, whose trip point is set by the threshold voltage rather than by VDD, and the DIS and DUMP buffer chains (200 to 290 ps from the window gates to the switch gates) do not cancel at 1.08 V. Three other lines were built and measured, and none was kept:
+The last column comes from the window bench after the line was moved to the bottom of the window gates' stacks and VBP was held by a capacitor, with a 2.65 um line capacitor (unequal stores at 50 Mpps and first pulses after a clock stop, below). The window follows the bias resistor far better than the gate-timed line, but the DIS-to-DUMP delay still moves 16.2 % at slow and the DIS width 14.0 % at slow_hot against the row's 10 %. The figures below were taken with the second column's design. Driver-alone runs at ss with the passives at wcs show where it comes from: from 1.2 V to 1.08 V at 27 C the delay grows 17 %, and from 27 C to -40 C at 1.2 V only 3 %. The dump gate reads the ramp with a stack of three NMOS, whose trip point is set by the threshold voltage rather than by VDD, and the DIS and DUMP buffer chains (200 to 290 ps from the window gates to the switch gates) do not cancel at 1.08 V. Three other lines were built and measured, and none was kept:
 
 1. A short and a long starved line both started from ck_b, each read by the same two-inverter comparator, DIS opened by the short line and DUMP started by the long one. The time between the two comparators still moved 20 % at slow. A dump gate that held DUMP until DIS had opened, added for the 40 % duty cycle, latched half-way at slow (its output stayed at 0.3 V for 300 ps) and was dropped.
 2. A falling line started by c0 itself through an NMOS-starved stage, so that the window always opens before it closes. DIS was 242 ps wide with 115 ps of overlap at tt, the tester figure fell from 206 to 158 mVpp at code 8, and the ss die was out of trim range at the 0.235 V target. With the dump ended two gates after c0 (so that it outlasts DIS at a 40 % duty cycle) the delay still moved 18 % at slow and 21 % at slow_hot.
@@ -262,11 +263,19 @@ The row window_drift stays pending with these records.
 
 Because the line starts a gate ahead of c0 and the window opens at c0, the DIS width is the ramp time less a gate delay. At ss, 1.08 V and -40 C with the passives at bcs, the ramp is about 20 % shorter than at slow and the gates are at their slowest, so some windows closed before DIS had risen: the pulse and window benches of `make crossings` lost ones at that crossing. Lines started from c0 (the second and third attempts above) open the window robustly, but they missed rows at the CI corners, as listed there. The case is listed in `signoff/pending`.
 
-## Unequal stores at 50 Mpps (open)
+## Unequal stores at 50 Mpps
 
-The two stores' pulse energies differed by 0.64 dB at tt and 1.28 dB at slow_hot with the gate-timed window. Hand runs of both stores' gate waveforms (50 Mpps, all ones, code 15) found the cause in the window gates. Their NAND3 stacks had c0 at the top and FIRE at the bottom. In the gate of the store that did not fire, a race at the falling edge between FIRE falling and the DIS-end tap rising left 0.29 V on one stack node of store B's gate and 0 V on store A's, and the charge on the shared tap made store B's DIS 12 to 15 ps wider and its pulse 0.7 dB weaker at slow_hot. V_C, I_P and the switches agree within 0.55 %. The line timed by the bias brought the difference to 0.31 dB at tt, 0.19 dB at slow_hot and 0.38 dB at fast (tx runs after trim), against the 0.3 dB of the row store_energy_balance. Moving FIRE next to the output equalises the two windows within 2 ps, but it also delays DIS by 20 to 30 ps and so narrows every window. With the line capacitor raised to keep the tt window, the slow die lost its dump at 1 Gpps, and without it the slow MOS and fast passive crossing lost its windows, so the reorder was not kept. store_energy_balance is pending.
+The two stores' pulse energies differed by 0.64 dB at tt and 1.28 dB at slow_hot with the gate-timed window. Hand runs of both stores' gate waveforms (50 Mpps, all ones, code 15) found the cause in the window gates. Their NAND3 stacks had c0 at the top and FIRE at the bottom. In the gate of the store that did not fire, a race at the falling edge between FIRE falling and the DIS-end tap rising left 0.29 V on one stack node of store B's gate and 0 V on store A's, and the charge on the shared tap made store B's DIS 12 to 15 ps wider and its pulse 0.7 dB weaker at slow_hot. V_C, I_P and the switches agree within 0.55 %. The line timed by the bias brought the difference to 0.31 dB at tt, 0.19 dB at slow_hot and 0.38 dB at fast (tx runs after trim), against the 0.3 dB of the row store_energy_balance. Moving FIRE next to the output equalises the two windows within 2 ps, but it also delays DIS by 20 to 30 ps and so narrows every window. With the line capacitor raised to keep the tt window, the slow die lost its dump at 1 Gpps, and without it the slow MOS and fast passive crossing lost its windows, so the reorder was not kept.
 
-The same gates make the stores unequal at 200 Mpps, where it weighs more. A tx run at slow and 200 Mpps (code 13, outside CI, store voltages saved) gave 63.5 mVpp for every pulse of one store and 52.4 mVpp for the other's, with V_C at 123.0 and 123.3 mV at the firing edges. The driver alone at slow (all ones at 200 Mpps, the core's gates as capacitors) gave a DIS 250 ps wide for store A and 273 ps for store B, and DUMP rising at the same time for both, so store B's discharge switch is still on for 23 ps more while its store is being dumped. At the rising edge the idle window gate's two stack nodes sat at -0.07 V in store A's gate and at 0.31 V in store B's: which of FIRE and the line's reset moves first after the falling edge still differs between the two gates, because FIRE of one store is taken from M and of the other from M through one more inverter. The shared c0 and line taps then load differently in the two kinds of symbol. A second attempt added a 0.3 um PMOS keeper to each window gate, from VDD to the bottom stack node and gated by FIRE, so that the idle gate's stack starts every symbol high. In the driver alone the two DIS widths then agreed within 0 to 3 ps (244 and 244 ps at slow and 200 Mpps, 214 and 214 ps at slow_hot and 200 Mpps, 141 and 141 ps at fast and 1 Gpps, 205 and 208 ps at tt and 1 Gpps), and every window became 6 to 11 ps narrower. With the line capacitor raised from 3.6 to 3.7 um to restore the typical window, the window bench (signoff sim, one corner each, outside CI) lost the dump at slow at the 40 % duty cycle, and at slow_hot the two stores' DIS widths still differed by 25 ps there, so the keeper was not kept. The pulse bench with it met its rows at all four corners. The rows store_energy_balance and window_width stay pending.
+The same gates make the stores unequal at 200 Mpps, where it weighs more. A tx run at slow and 200 Mpps (code 13, outside CI, store voltages saved) gave 63.5 mVpp for every pulse of one store and 52.4 mVpp for the other's, with V_C at 123.0 and 123.3 mV at the firing edges. The driver alone at slow (all ones at 200 Mpps, the core's gates as capacitors) gave a DIS 250 ps wide for store A and 273 ps for store B, and DUMP rising at the same time for both, so store B's discharge switch is still on for 23 ps more while its store is being dumped. At the rising edge the idle window gate's two stack nodes sat at -0.07 V in store A's gate and at 0.31 V in store B's: which of FIRE and the line's reset moves first after the falling edge still differs between the two gates, because FIRE of one store is taken from M and of the other from M through one more inverter. The shared c0 and line taps then load differently in the two kinds of symbol. A second attempt added a 0.3 um PMOS keeper to each window gate, from VDD to the bottom stack node and gated by FIRE, so that the idle gate's stack starts every symbol high. In the driver alone the two DIS widths then agreed within 0 to 3 ps (244 and 244 ps at slow and 200 Mpps, 214 and 214 ps at slow_hot and 200 Mpps, 141 and 141 ps at fast and 1 Gpps, 205 and 208 ps at tt and 1 Gpps), and every window became 6 to 11 ps narrower. With the line capacitor raised from 3.6 to 3.7 um to restore the typical window, the window bench (signoff sim, one corner each, outside CI) lost the dump at slow at the 40 % duty cycle, and at slow_hot the two stores' DIS widths still differed by 25 ps there, so the keeper was not kept. The pulse bench with it met its rows at all four corners.
+
+A third attempt took FIRE of store B from M through a transmission gate, so that both FIRE signals leave the toggle through the same number of stages. In the driver alone the two DIS widths then agreed within 2 ps at slow and slow_hot, at 50 and 200 Mpps, but the tx bench at tt still gave 0.33 dB at reltol 5e-4 and 0.31 dB at reltol 1e-4 (0.32 dB without the gate), and with the line capacitor cut to 3.5 um it lost four ones at slow_hot, so it was not kept.
+
+The tx bench fits one response for each store, so anything that depends on the bits before a one shows as a store difference under PRBS7. A hand run of the macro at slow_hot and 50 Mpps (code 13, a chosen bit pattern, reltol 5e-4) showed the cause: every one that followed a zero had a window 30 to 55 ps shorter, a DIS that peaked at 0.85 to 0.92 V instead of 1.02 V, and 125 to 129 mVpp at the antenna against 146 mVpp. The first pulse after HOLD was weak in the same way. The line output sat in the middle of both window gates' NMOS stacks, so the idle gate loads it in every symbol. The idle gate belongs to the store that fired in the symbol before. If that store had sent a zero, the node under the line's transistor had been charged through c0 during that symbol and kept its charge, so the transistor did not turn on, the line output saw less load and DIS ended early. If it had sent a one, the node was at ground. The line output now sits at the bottom of both stacks, with FIRE in the middle and c0 still at the top, so its load no longer depends on the bits sent, and every pulse of the same hand run gave 145 to 146 mVpp. The windows became about 18 ps wider. With the line capacitor cut from 3.6 to 3.22 um, the window bench (signoff sim, one corner each, outside CI) gave a DIS width of 200.4 ps at tt, 251.2 ps for the ss die and 157.9 ps for the ff die at 27 C and 1.2 V, stores within 2.6 ps of each other, and the tx bench a store imbalance at 50 Mpps of 0.009 dB at tt, 0.058 dB at slow, 0.21 dB at slow_hot and 0.098 dB at fast.
+
+## First pulses after a clock stop
+
+With the window gates mended, the restart bench at slow_hot gave 1.96 dB against the 1 dB of restart_first_pulse, which had read 0.61 dB. A hand run with the driver's switch signals saved showed why. After the 100 ns stop the first windows were 20 to 34 ps shorter than the steady 1 Gpps window (697 ps against 731 ps from the edge to the end of DIS), and at 1 Gpps a shorter window gives a larger pulse, so the first pulses were 16.5 and 15.5 mVpp against 13.0 mVpp. Each ramp of the line pulls the bias node VBP through the gate overlap of the starved source, 16 times the bias diode, and the diode recovers in about a period, so the window depended on how many ramps came just before. Before the mend, the first ones after the stop also had the short window of a one after a zero, so their pulses were weaker and hid this. A 0.6 pF capacitor from VBP to VDD in the window bias now holds the node. In the same hand run the windows after the stop then agreed with the steady ones within 8 ps, and the restart bench gave 0.94 dB at slow_hot and -0.07 dB at tt. The window at 1 Gpps became about 50 ps wider, because the steady ramps no longer speed the line, and the line capacitor went to 2.65 um, so that the window bench gave 202.1 ps at tt, 251.7 ps for the ss die and 159.9 ps for the ff die at 27 C and 1.2 V (signoff sim, outside CI). The window bias start-up stayed under 150 ns at slow and fast. The window now moves 16.2 % at slow and 14.0 % at slow_hot against the same die at 27 C and 1.2 V, against 14.5 % and 7.6 % without the capacitor, because the kick on VBP had partly made up for the slower gates at 1.08 V.
 
 ## Model with one store at each rate
 

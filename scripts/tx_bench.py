@@ -19,7 +19,7 @@ from spice_session import Session, SpiceError  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Tester target at 50 Mpps, 27 C and 1.2 V, at the centre of the corner spread
-V_TARGET = 0.225
+V_TARGET = 0.21
 # Energy scale of the symbol decision at 50 Mpps (J), set from the typical die at code 8 with the
 # gate-timed window. Half of it separates a one from a zero, under every trimmed die's pulse.
 ENERGY_50 = 2.6e-14

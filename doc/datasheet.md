@@ -33,7 +33,7 @@ The precharge reference forces VREF across a trim resistor through an OTA and an
 1. Apply reset, then write code 8 (TRIM_WE with TRIM_D = 8). The register resets to 8, but transmission stays blocked until a write has happened.
 2. At 27 C and 1.2 V, raise EN, wait 300 ns, then send all ones at 50 Mpps.
 3. Measure the peak-to-peak antenna voltage over the pulses after the third (`Vpp8`).
-4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.225`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.225 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
+4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.21`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.21 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in your nonvolatile memory, and write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
 The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of PSD, with steps of 0.33 to 0.93 dB of PSD. They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.225 V target put the typical die on code 9, the slow and slow_hot dies on code 13 and the fast die on code 7, so no corner die sits on an end code.

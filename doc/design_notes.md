@@ -287,7 +287,7 @@ With the gate-timed window the switch_drive bench at slow gave 16.3 fJ of in-ban
 
 ## Trim target with the window timed by the bias
 
-With the line timed by the bias, the tester figure at code 8 rose from 185 to 206 mVpp for the typical die and from 128 to 158 mVpp for the ss die, so the ss die left its top code. At the 0.235 V target the corner dies trimmed to codes 10 (tt), 13 (slow and slow_hot) and 7 (fast), and the PSD peak after trim ranged from -50.95 dBm/MHz (slow_hot, 50 Mpps) to -43.15 dBm/MHz (tt, 1 Gpps), a centre of -47.05 dBm/MHz. The target is now 0.225 V, which moves the typical die to code 9 (0.64 dB of PSD lower) and leaves the others on their codes, so the spread is centred near -47.4 dBm/MHz.
+With the line timed by the bias, the tester figure at code 8 rose from 185 to 206 mVpp for the typical die and from 128 to 158 mVpp for the ss die, so the ss die left its top code. At the 0.235 V target the corner dies trimmed to codes 10 (tt), 13 (slow and slow_hot) and 7 (fast), and the PSD peak after trim ranged from -50.95 dBm/MHz (slow_hot, 50 Mpps) to -43.15 dBm/MHz (tt, 1 Gpps), a centre of -47.05 dBm/MHz. The target is now 0.225 V, which moves the typical die to code 9 (0.64 dB of PSD lower) and leaves the others on their codes, so the spread is centred near -47.4 dBm/MHz. With the line at the bottom of the window gates and VBP held, the clean-clone CI of commit 09559ba trimmed the dies to codes 10, 14, 14 and 7 at that target, and the PSD peak after trim ranged from -50.44 dBm/MHz (slow_hot, 50 Mpps) to -43.44 dBm/MHz (tt, 1 Gpps), a centre of -46.94 dBm/MHz. The target is now 0.21 V, whose codes (9, 13, 13 and 6 from the same tester figures) lower the typical die by 0.64 dB, the ss die by 0.91 dB and the ff die by 0.45 dB, so the spread is centred near -47.7 dBm/MHz.
 
 ## I_P off also turned the window off
 

@@ -20,9 +20,9 @@ The macro contains the control logic (tx_control), the pulse driver, the drawn c
 
 ## Operation
 
-tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 205 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge.
+tx_control registers DATA on a rising CLK edge as SEND, and the driver holds SEND in a latch that is transparent while CLK is low. The driver therefore reads the bit at the next rising edge, so a bit that you launch after edge k leaves the antenna at edge k + 2. DATA must settle within the symbol in which you launch it. SEND must reach the driver 281 ps before the rising edge and hold for 27 ps after it (send_setup bench at the slow corner, run outside CI), and the flow checks tx_control against that. The stores take turns. At every rising edge the driver moves I_P to the store that was emptied during the symbol just ended, and the other store fires. For a one, its discharge switch joins it to the ladder for about 200 ps, and its dump switch then grounds it while the discharge switch is still closed, which shapes the pulse into a doublet. For a zero, the store is only dumped. The fired store stays dumped until shortly after the falling edge.
 
-The window is timed by a bias current, not by gate delays. The window bias forces VDD/4 across an untrimmed rppd resistor, and 16 copies of its current charge a small capacitor from each rising edge. The dump switch closes where this ramp crosses the dump gate's threshold, and the discharge switch opens one inverter later, so both delays follow the resistor and the capacitor. The bias is enabled with the reference and settles within 110 ns, and it does not depend on the trim code. The transmitter benches run CLK with a 50 % duty cycle. The window bench runs 1 Gpps with CLK high for 40 % of the period, where the discharge switch must open before the dump switch lets go of the store, and the 60 % end of the duty-cycle range was not simulated. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps, so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 % (pulse bench in the CI run named under Results, schematic driver with the extracted core).
+The window is timed by a bias current, not by gate delays. The window bias forces VDD/4 across an untrimmed rppd resistor, and 16 copies of its current charge a small capacitor from each rising edge. The dump switch closes where this ramp crosses the dump gate's threshold, and the discharge switch opens one inverter later, so both delays follow the resistor and the capacitor. A 0.6 pF capacitor holds the bias node while the line's stages switch, so the window does not depend on how many pulses came just before. The bias is enabled with the reference and settles within 160 ns, and it does not depend on the trim code. The transmitter benches run CLK with a 50 % duty cycle. The window bench runs 1 Gpps with CLK high for 40 % of the period, where the discharge switch must open before the dump switch lets go of the store, and the 60 % end of the duty-cycle range was not simulated. Each store takes 0.96 to 0.99 of I_P T_b in one precharge at 1 Gpps, so V_C is close to I_P T_b / C_S at every PRR, and the two stores' voltages agree within 2 % (pulse bench in the CI run named under Results, schematic driver with the extracted core).
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns (25 ns at the fast corner and -40 C), so a stopped clock never lets a store charge towards the supply. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 

@@ -309,3 +309,52 @@ The CI of commit 64df698 took 2436 s. signoff starts the benches in the order of
 The clean-clone run of commit f8d3b0b (reltol 5e-4, before the last two changes) took 1321 s of wall time and 151 CPU-minutes on 8 cores: 1141 s for the transmitter's rows, 130 s for its faults and 12 s for the core's rows. Per bench it spent about 43 CPU-minutes on the ten tx200 samples, 34 on the model bench at four corners, 35 on the tx bench (28 of wall time at the four corners and the two workers at tt), 19 on feedthrough, 7 each on restart and window, 5 on pulse and under 2 on each of the others, taken from each run folder's first and last file times. The run of commit cbd0caa (reltol 3e-4) took 1978 s and 209 CPU-minutes while eight other simulations shared the machine for part of it; its time points cost up to 60 % more CPU each than in the run before.
 
 The clean-clone run of commit a6158df with an empty HOME, whose figures are in the results tables, took 1410 s (23.5 minutes) of wall time and 164 CPU-minutes on 8 cores: 1211 s for the transmitter's rows, 142 s for its faults and 14 s for the core's rows, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. Its tx runs took the same time points as those of f8d3b0b but 23 to 53 % more CPU, with nothing else running, so the machine's speed alone moves CI by a few minutes and the margin under 25 minutes is small. There, the model bench gave 0.21, 0.005, 0.61 and 0.37 dB against the transistors at tt, slow, slow_hot and fast, and the model's PRR sweep varied by 3.94 dB at tt.
+
+# Fire path's dynamic range
+
+The entries below compare the levers on the discharge switch, each tried on the short benches (`signoff sim`, one bench at one corner, outside CI) of commit 09559ba. None of them has been taken into the design yet, so the rows feedthrough_margin and switch_compression stay pending with the figures of CI.
+
+## Complementary PMOS beside the discharge switch
+
+A PMOS on DISx_N beside each 112 um NMOS switch, with its body on VDD, was meant to conduct where the NMOS loses its overdrive at large V_C and to inject charge of the other sign. All its runs used the schematic core, the baseline too, because lmpc_core is drawn. The best balance was a 112 um PMOS with the NMOS dummies cut from 56 to 24 um on each side:
+
+| figure | corner | baseline | 112 um PMOS, 24 um dummies |
+|---|---|---|---|
+| compression (code 15 against code 1) | slow | 2.54 dB | 2.37 dB |
+| compression | slow_hot | 4.43 dB | 4.39 dB |
+| feedthrough margin | tt | 4.68 dB | 5.06 dB |
+| feedthrough margin | slow | 1.86 dB | 2.08 dB |
+| feedthrough margin | fast | 1.89 dB | 3.16 dB |
+| pulse energy at 1 Gpps | tt | 0.437 fJ | 0.393 fJ |
+
+A 336 um PMOS reached 2.06 dB of compression at slow, mostly because the extra capacitance weakened the code 1 pulse. At code 15 the store is about 0.71 V, so the PMOS has little overdrive on the ss die when cold, and a wider one slows the DISx_N edge that drives it. With I_P off the stores sit at 0 V and the PMOS never conducts, so it only trades overlap charge with the dummies, and the feedthrough margin stayed between 2 and 5 dB for dummies from 0 to 56 um. The lever costs 224 um of PMOS in its own well and a redraw of the core, and 10 % of the 1 Gpps pulse at tt. It was not kept.
+
+## Switch and dummies from one final stage
+
+The DIS and DIS_N final inverters were made equal and skewed high (6 um NMOS, 20 um PMOS), with a small cross-coupled pair between the two predriver outputs, so that on each edge the device that turns on leads the one that turns off and takes the charge that the other releases. Edges that cross exactly at mid-supply (an ideal mirror of DIS standing in for DIS_N) only lowered the I_P-off peak from -42.6 to -47.8 dBm/MHz at tt, because each edge still left spikes of about 8 mV at OUT. The skewed pair crossed at 0.68 to 0.74 V and gave, with the extracted core:
+
+| corner | I_P-off peak, baseline | I_P-off peak, skewed pair | margin, baseline | margin, skewed pair |
+|---|---|---|---|---|
+| tt | -42.63 dBm/MHz | -55.61 dBm/MHz | 4.49 dB | 8.54 dB |
+| slow | -45.44 dBm/MHz | -52.98 dBm/MHz | 1.98 dB | 0.04 dB |
+| slow_hot | -45.43 dBm/MHz | -48.55 dBm/MHz | 4.62 dB | 5.62 dB |
+| fast | -42.67 dBm/MHz | -48.64 dBm/MHz | 3.04 dB | 9.37 dB |
+
+The feedthrough peak fell by 3 to 13 dB, but the margin moved much less, because the feedthrough bench's signal figure with I_P on also contains the switch charge, which adds in phase. With the off run taken out, the signal that I_P itself carries at 1 Gpps is about -45.7 dBm/MHz at tt and -51.9 dBm/MHz at slow, so a 15 dB margin needs the switch charge near -61 and -67 dBm/MHz. The weak pull-down also slowed DIS's falling edge by 14 to 20 ps, and the ss die's window at 27 C and 1.2 V grew to 269 ps, over the 256 ps of window_width. With the DIS final NMOS back at 8 um the window held (249 ps) but the tt peak came back to -48.2 dBm/MHz. The lever was not kept. Its runs show that the switch charge is a timing problem between DIS and DIS_N at the switch, and that the margin is bounded by how small the 1 Gpps store voltage is.
+
+## Slow opening edge of DIS
+
+DIS opens after DUMP has emptied the store, so its falling edge was slowed, with a long 4 um pull-down in the last DIS stage, a long 9 um pull-up in the last DIS_N stage to follow it, and a 4 um pull-up in the window NAND3 so that DIS starts to fall earlier. With the extracted core the opening edge took about 170 ps at tt, and:
+
+| corner | margin, baseline | margin, slow opening edge |
+|---|---|---|
+| tt | 4.49 dB | 7.38 dB |
+| slow | 1.98 dB | 7.93 dB |
+| slow_hot | 4.62 dB | 1.02 dB |
+| fast | 3.04 dB | 8.22 dB |
+
+The I_P-off peak fell by 3 to 6 dB at tt, slow and fast, and a control run with the NAND3 change alone gave only 0.3 dB. But the switch then stays on while DUMP grounds the store, so the 1 Gpps signal fell by 3 to 4.6 dB at tt, the pulse bench's energy at tt fell from 0.364 to 0.158 fJ, and the I_P-off line at 2 GHz rose 19 dB at slow. At slow_hot the window collapsed (the window bench saw store A send only two ones), and gentler versions that kept slow_hot left the ss die's window at 273 to 316 ps, over the 256 ps of window_width. The long devices make the opening edge depend strongly on the corner, which is what collapses the window at slow_hot. The lever was not kept.
+
+## Levers not yet tried
+
+A larger store with I_P scaled and a DIS high level from a regulated rail were not built. The three levers above agree that the switch charge at 1 Gpps is set by how the DIS and DIS_N edges meet at the switch and by how small V_C is at 1 Gpps (about 28 mV at tt), and that the window cannot absorb a change of the DIS edges without breaking window_width or the slow_hot window. A larger store lowers the switch charge's share at the same PSD, so it is the next lever to try.

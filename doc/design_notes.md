@@ -273,7 +273,7 @@ The same gates make the stores unequal at 200 Mpps, where it weighs more. A tx r
 
 A third attempt took FIRE of store B from M through a transmission gate, so that both FIRE signals leave the toggle through the same number of stages. In the driver alone the two DIS widths then agreed within 2 ps at slow and slow_hot, at 50 and 200 Mpps, but the tx bench at tt still gave 0.33 dB at reltol 5e-4 and 0.31 dB at reltol 1e-4 (0.32 dB without the gate), and with the line capacitor cut to 3.5 um it lost four ones at slow_hot, so it was not kept.
 
-The tx bench fits one response for each store, so anything that depends on the bits before a one shows as a store difference under PRBS7. A hand run of the macro at slow_hot and 50 Mpps (code 13, a chosen bit pattern, reltol 5e-4) showed the cause: every one that followed a zero had a window 30 to 55 ps shorter, a DIS that peaked at 0.85 to 0.92 V instead of 1.02 V, and 125 to 129 mVpp at the antenna against 146 mVpp. The first pulse after HOLD was weak in the same way. The line output sat in the middle of both window gates' NMOS stacks, so the idle gate loads it in every symbol. The idle gate belongs to the store that fired in the symbol before. If that store had sent a zero, the node under the line's transistor had been charged through c0 during that symbol and kept its charge, so the transistor did not turn on, the line output saw less load and DIS ended early. If it had sent a one, the node was at ground. The line output now sits at the bottom of both stacks, with FIRE in the middle and c0 still at the top, so its load no longer depends on the bits sent, and every pulse of the same hand run gave 145 to 146 mVpp. The windows became about 18 ps wider. With the line capacitor cut from 3.6 to 3.22 um, the window bench (signoff sim, one corner each, outside CI) gave a DIS width of 200.4 ps at tt, 251.2 ps for the ss die and 157.9 ps for the ff die at 27 C and 1.2 V, stores within 2.6 ps of each other, and the tx bench a store imbalance at 50 Mpps of 0.009 dB at tt, 0.058 dB at slow, 0.21 dB at slow_hot and 0.098 dB at fast.
+The tx bench fits one response for each store, so anything that depends on the bits before a one shows as a store difference under PRBS7. A hand run of the macro at slow_hot and 50 Mpps (code 13, a chosen bit pattern, reltol 5e-4) showed the cause: every one that followed a zero had a window 30 to 55 ps shorter, a DIS that peaked at 0.85 to 0.92 V instead of 1.02 V, and 125 to 129 mVpp at the antenna against 146 mVpp. The first pulse after HOLD was weak in the same way. The line output sat in the middle of both window gates' NMOS stacks, so the idle gate loads it in every symbol. The idle gate belongs to the store that fired in the symbol before. If that store had sent a zero, the node under the line's transistor had been charged through c0 during that symbol and kept its charge, so the transistor did not turn on, the line output saw less load and DIS ended early. If it had sent a one, the node was at ground. The line output now sits at the bottom of both stacks, with FIRE in the middle and c0 still at the top, so its load no longer depends on the bits sent, and every pulse of the same hand run gave 145 to 146 mVpp. The windows became about 18 ps wider. With the line capacitor cut from 3.6 to 3.22 um, the window bench (signoff sim, one corner each, outside CI) gave a DIS width of 200.4 ps at tt, 251.2 ps for the ss die and 157.9 ps for the ff die at 27 C and 1.2 V, stores within 2.6 ps of each other, and the tx bench a store imbalance at 50 Mpps of 0.009 dB at tt, 0.058 dB at slow, 0.21 dB at slow_hot and 0.098 dB at fast. In the clean-clone CI of commit a4162f1, with VBP held and the 0.21 V target, store_energy_balance read 0.017 dB at tt, 0.001 dB at slow, 0.076 dB at slow_hot and 0.096 dB at fast.
 
 ## First pulses after a clock stop
 
@@ -289,7 +289,7 @@ With the gate-timed window the switch_drive bench at slow gave 16.3 fJ of in-ban
 
 ## Trim target with the window timed by the bias
 
-With the line timed by the bias, the tester figure at code 8 rose from 185 to 206 mVpp for the typical die and from 128 to 158 mVpp for the ss die, so the ss die left its top code. At the 0.235 V target the corner dies trimmed to codes 10 (tt), 13 (slow and slow_hot) and 7 (fast), and the PSD peak after trim ranged from -50.95 dBm/MHz (slow_hot, 50 Mpps) to -43.15 dBm/MHz (tt, 1 Gpps), a centre of -47.05 dBm/MHz. The target is now 0.225 V, which moves the typical die to code 9 (0.64 dB of PSD lower) and leaves the others on their codes, so the spread is centred near -47.4 dBm/MHz. With the line at the bottom of the window gates and VBP held, the clean-clone CI of commit 09559ba trimmed the dies to codes 10, 14, 14 and 7 at that target, and the PSD peak after trim ranged from -50.44 dBm/MHz (slow_hot, 50 Mpps) to -43.44 dBm/MHz (tt, 1 Gpps), a centre of -46.94 dBm/MHz. The target is now 0.21 V, whose codes (9, 13, 13 and 6 from the same tester figures) lower the typical die by 0.64 dB, the ss die by 0.91 dB and the ff die by 0.45 dB, so the spread is centred near -47.7 dBm/MHz.
+With the line timed by the bias, the tester figure at code 8 rose from 185 to 206 mVpp for the typical die and from 128 to 158 mVpp for the ss die, so the ss die left its top code. At the 0.235 V target the corner dies trimmed to codes 10 (tt), 13 (slow and slow_hot) and 7 (fast), and the PSD peak after trim ranged from -50.95 dBm/MHz (slow_hot, 50 Mpps) to -43.15 dBm/MHz (tt, 1 Gpps), a centre of -47.05 dBm/MHz. The target is now 0.225 V, which moves the typical die to code 9 (0.64 dB of PSD lower) and leaves the others on their codes, so the spread is centred near -47.4 dBm/MHz. With the line at the bottom of the window gates and VBP held, the clean-clone CI of commit 09559ba trimmed the dies to codes 10, 14, 14 and 7 at that target, and the PSD peak after trim ranged from -50.44 dBm/MHz (slow_hot, 50 Mpps) to -43.44 dBm/MHz (tt, 1 Gpps), a centre of -46.94 dBm/MHz. The target is now 0.21 V, whose codes (9, 13, 13 and 6 from the same tester figures) lower the typical die by 0.64 dB, the ss die by 0.91 dB and the ff die by 0.45 dB, so the spread is centred near -47.7 dBm/MHz. In the clean-clone CI of commit a4162f1 the dies trimmed to codes 9, 13, 13 and 6, and the PSD peak after trim ranged from -50.62 dBm/MHz (slow_hot, 50 Mpps) to -43.73 dBm/MHz (tt, 1 Gpps), a centre of -47.2 dBm/MHz, because the 1 Gpps peaks follow the trim code less than the tester figure does, the switch charge taking a larger share there.
 
 ## I_P off also turned the window off
 
@@ -309,6 +309,8 @@ The CI of commit 64df698 took 2436 s. signoff starts the benches in the order of
 The clean-clone run of commit f8d3b0b (reltol 5e-4, before the last two changes) took 1321 s of wall time and 151 CPU-minutes on 8 cores: 1141 s for the transmitter's rows, 130 s for its faults and 12 s for the core's rows. Per bench it spent about 43 CPU-minutes on the ten tx200 samples, 34 on the model bench at four corners, 35 on the tx bench (28 of wall time at the four corners and the two workers at tt), 19 on feedthrough, 7 each on restart and window, 5 on pulse and under 2 on each of the others, taken from each run folder's first and last file times. The run of commit cbd0caa (reltol 3e-4) took 1978 s and 209 CPU-minutes while eight other simulations shared the machine for part of it; its time points cost up to 60 % more CPU each than in the run before.
 
 The clean-clone run of commit a6158df with an empty HOME, whose figures are in the results tables, took 1410 s (23.5 minutes) of wall time and 164 CPU-minutes on 8 cores: 1211 s for the transmitter's rows, 142 s for its faults and 14 s for the core's rows, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. Its tx runs took the same time points as those of f8d3b0b but 23 to 53 % more CPU, with nothing else running, so the machine's speed alone moves CI by a few minutes and the margin under 25 minutes is small. There, the model bench gave 0.21, 0.005, 0.61 and 0.37 dB against the transistors at tt, slow, slow_hot and fast, and the model's PRR sweep varied by 3.94 dB at tt.
+
+The clean-clone runs with an empty HOME of commit 09559ba (window gates mended, VBP held) and of commit a4162f1 (the same circuits with the 0.21 V trim target), with nothing else on the machine, took 1322 s and 1345 s of wall time, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. The results tables come from the run of a4162f1, in which the transmitter's rows took 1147 s and its faults 140 s.
 
 # Fire path's dynamic range
 

@@ -88,7 +88,7 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 | Window bias settling to 1 % | at most 300 ns | 111.9 | 148 | 156.2 | 85.14 | ns | schematic |
 | Window bias current over VDD against 27 C and 1.2 V | -3 to 3 % | 0 | -0.5195 | -1.772 | 0.3161 | % | schematic |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24.. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the slow corner).
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the slow corner).
 <!-- results transmitter end -->
 
 ![PSD at 50 and 1000 Mpps against the FCC indoor mask](psd_mask.png)
@@ -101,7 +101,7 @@ The model against the transistors:
 | Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 0.231 | 0.4126 | 0.0613 | 0.0947 | dB | model against schematic with extracted core |
 | PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only) | at most 3 dB | 5.457 | n/a | n/a | n/a | dB | model |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24.. Both are taken after trim, with the model's parameters from block runs at the same corner.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. Both are taken after trim, with the model's parameters from block runs at the same corner.
 <!-- results model end -->
 
 The control logic, in Icarus and through the kit's OpenROAD flow:
@@ -115,7 +115,7 @@ The control logic, in Icarus and through the kit's OpenROAD flow:
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.061 | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.072 | ns | OpenROAD flow |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24.. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 <!-- results logic end -->
 
 The drawn core alone, from its extracted netlist:
@@ -125,7 +125,7 @@ The drawn core alone, from its extracted netlist:
 |---|---|---|---|---|---|---|---|
 | Core start-up to 1 %, extracted | at most 300 ns | 185.6 | 197.5 | 258 | 197.8 | ns | extracted layout |
 
-Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24.. The core runs at fixed trim codes 8, 0 and 15.
+Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. The core runs at fixed trim codes 8, 0 and 15.
 <!-- results core end -->
 
 ![lmpc_core layout](lmpc_core.png)

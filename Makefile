@@ -81,6 +81,13 @@ crossings-table:
 	    --row "reference_overshoot|Reference overshoot|at most 20 %" \
 	    --row "restart_first_pulse|First pulse after a clock stop|at most 1 dB"
 
+# Run the trimmed mismatch samples at 1 Gpps once and list each sample's code and figures
+MISMATCH_JOBS ?= 2
+.PHONY: mismatch
+mismatch: deps logic layout
+	signoff sim signoff/mismatch/mismatch_1000.toml tx1000 -j $(MISMATCH_JOBS) --out build/mismatch
+	grep -H "trim_code =\|psd_peak_1000_dbm =\|store_imbalance_1000_db =\|pulse_energy_1000_fj =" build/mismatch/spec/tx1000/*/command.log
+
 # Write the results tables of the README and the datasheet from a run's values
 VALUES ?= build/signoff/argpulsetrim/spec/values.csv
 RUN ?= signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone
@@ -104,6 +111,7 @@ RESULT_ROWS := \
 	--row "switch_overdrive|Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps|at least 0.3 V|schematic, core extracted" \
 	--row "switch_compression|Energy per V_C^2, code 1 over code 15, 50 Mpps|at most 1 dB|schematic, core extracted" \
 	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB|schematic, core extracted" \
+	--row "dummy_gate_stress|Gate to channel of the OUT-side dummies, codes 15 and 1, 50 Mpps|at most 1.32 V|schematic, core extracted" \
 	--row "store_energy_balance|Pulse energy of store A against store B, 50 Mpps|at most 0.3 dB|schematic, core extracted" \
 	--row "window_width|DIS width at 27 C and 1.2 V, 1 Gpps|154 to 256 ps|schematic, core extracted" \
 	--row "window_delay|DIS to DUMP at 27 C and 1.2 V, 1 Gpps|122 to 204 ps|schematic, core extracted" \
@@ -113,11 +121,12 @@ RESULT_ROWS := \
 	--row "bias_phase_margin|Window bias loop phase margin|at least 45 deg|schematic" \
 	--row "bias_startup|Window bias settling to 1 %|at most 300 ns|schematic" \
 	--row "bias_drift|Window bias current over VDD against 27 C and 1.2 V|-3 to 3 %|schematic"
-NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the slow corner).
+NOTE := PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the ss corners only).
 MODEL_ROWS := \
 	--row "model_agreement|Model against transistors, PSD peak at 200 Mpps|at most 1.5 dB|model against schematic with extracted core" \
-	--row "prr_flatness|PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only)|at most 3 dB|model"
-MODEL_NOTE := Both are taken after trim, with the model's parameters from block runs at the same corner.
+	--row "prr_flatness|PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only)|at most 3 dB|model" \
+	--row "swing_per_volt_spread|Antenna swing per volt of V_C, 1000 over 50 Mpps, single pulses|at most 1.5 dB|schematic, core extracted"
+MODEL_NOTE := All are taken after trim, with the model's parameters from block runs at the same corner.
 LOGIC_ROWS := \
 	--row "logic_bench|Failed checks of the testbench around the model|0|RTL and model in Icarus" \
 	--row "logic_reset|Outputs unknown after reset|0|RTL and gate netlist in Icarus" \

@@ -104,6 +104,12 @@ foreach run 15 1
   echo "overdrive_$run = $&overdrive"
   let stress = vecmax(v(replica_gate) - v(out))
   echo "gate_stress_$run = $&stress"
+
+  * Gate to channel of the OUT-side dummies, which OUT's negative lobe raises
+  let dummy_stress_a = vecmax(v(disa_n) - v(out))
+  let dummy_stress_b = vecmax(v(disb_n) - v(out))
+  echo "dummy_stress_a_$run = $&dummy_stress_a"
+  echo "dummy_stress_b_$run = $&dummy_stress_b"
   wrdata switch_drive_{$run}_clk.txt v(clk)
   wrdata switch_drive_{$run}_ant.txt v(ant)
   wrdata switch_drive_{$run}_gates.txt v(disa) v(disb) v(disa_n) v(disb_n) v(out)

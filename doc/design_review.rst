@@ -258,9 +258,11 @@ built. Cases that stay open are listed in ``signoff/pending``.
      - The closing edge's charge rivals the signal at 1 Gpps, so the dummies
        must switch within about 2 ps of the switch.
      - serious
-     - Open. Each switch and its dummies have their own buffers, and the
-       margin is 4.1 dB at tt with two stores, where V_C at 1 Gpps is
-       larger than with one.
+     - Open. Each switch and its dummies have their own buffers. A shared
+       final stage cancelled more charge but lengthened the window, and
+       even with ideal edges the switch gives OUT a different share of its
+       charge at the two edges, so the row is recorded as out of reach
+       (design notes, fire path's dynamic range).
      - ``feedthrough``, row ``feedthrough_margin``
    * - V4
      - At slow, 50 Mpps and the highest V_C, the discharge switch has almost
@@ -313,18 +315,19 @@ W1 to W5.
        switch charge alone is only 3 to 4 dB under the signal at 1 Gpps,
        so the PSD peak rises about 4 dB from 50 Mpps to 1 Gpps.
      - serious
-     - Open. The fire path's levers are the next work.
-     - rows ``feedthrough_margin``, ``switch_compression``,
-       ``prr_flatness``
+     - Open. Seven levers were compared on the short benches and none was
+       kept (design notes, fire path's dynamic range). The model bench's
+       swing per volt is held by a row of its own.
+     - rows ``feedthrough_margin``, ``switch_compression`` (slow and
+       slow_hot), ``swing_per_volt_spread``, ``prr_flatness``
    * - N3
      - The two stores' pulse energies differ by 0.64 dB at tt and 1.28 dB
        at slow_hot at 50 Mpps.
      - serious
-     - The window gates' NMOS stacks keep charge from one symbol to the
-       next, so store B's DIS is 12 to 15 ps wider. The shared line brought
-       the difference to 0.19 to 0.38 dB. Moving FIRE next to the output
-       balances the windows but was not kept (design notes), so this is
-       open.
+     - The window gates' NMOS stacks kept charge from one symbol to the
+       next, so a one after a zero had a shorter window. The line output
+       now sits at the bottom of both stacks, and the difference is under
+       0.1 dB at every corner of CI (design notes, unequal stores).
      - row ``store_energy_balance``
    * - W1
      - A line biased by VREF over R does not cancel the inverter threshold's
@@ -332,8 +335,10 @@ W1 to W5.
        after DIS opens.
      - serious
      - The window bias forces VDD/4 across an rppd resistor, and one line
-       gives both delays, so DIS stays closed after DUMP closes. The delay
-       from DIS to DUMP still moves 22 % at slow (open).
+       gives both delays, so DIS stays closed after DUMP closes. The window
+       still moves 16.2 % at slow and 14.0 % at slow_hot, mostly with the
+       supply, and three other lines did no better (open, recorded as out
+       of reach).
      - ``window_bias``, rows ``bias_drift`` and ``bias_startup``;
        ``window``, rows ``window_drift`` and ``window_overlap``
    * - W2
@@ -360,5 +365,29 @@ W1 to W5.
      - I_P and its diode branch draw 1.25 I_P at every rate, so a larger
        store loses the 0.3 mW row at 50 Mpps.
      - minor
-     - The store stays at 4 pF.
+     - The store stays at 4 pF. An 8 pF store was tried for the switch
+       charge, and it gained little and cost 0.08 mW at 50 Mpps after trim
+       (design notes).
      - row ``power_50``
+
+Fire path's runs
+----------------
+
+The runs of the fire path's levers showed one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - OUT rings to about -0.42 V after a 50 Mpps pulse while DIS_N holds
+       the OUT-side dummies' gates at VDD, so their gate-to-channel voltage
+       reaches 1.54 V at tt and 1.68 V at fast, over the 1.32 V rating.
+     - serious
+     - Open.
+     - ``switch_drive``, row ``dummy_gate_stress``

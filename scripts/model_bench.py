@@ -205,11 +205,15 @@ def block_runs(spice, folder, code, vdd, temp):
             size = min(len(with_current), len(without))
             swings.append(np.ptp(with_current[:size] - without[:size]) / v_c)
         v_c, swing = float(np.mean(voltages)), float(np.mean(swings))
-        found[rate] = {"v_c": v_c, "h": np.mean(responses, axis=0), "off": off}
+        found[rate] = {"v_c": v_c, "h": np.mean(responses, axis=0), "off": off, "swing": swing}
         print(f"model: {rate} Mpps, V_C {voltages[0] * 1e3:.2f} and {voltages[1] * 1e3:.2f} mV, "
               f"{swings[0]:.3f} and {swings[1]:.3f} Vpp per volt", flush=True)
         print(f"vpp_per_volt_{rate} = {swing:.5g}")
         print(f"store_swing_ratio_{rate}_db = {20 * np.log10(swings[0] / swings[1]):.4f}")
+
+    # Compression of the large pulses against the small ones
+    spread = abs(20 * np.log10(found[max(LEAD)]["swing"] / found[min(LEAD)]["swing"]))
+    print(f"swing_per_volt_spread_db = {spread:.4f}")
 
     # Take the fixed pulses of a one and a zero from the 50 Mpps run without I_P, each the mean of both stores
     t, ant, _, ones, zeros = found[50]["off"]

@@ -27,15 +27,15 @@ def pulse_energy(folder, code):
 
 
 def deck_figures(folder):
-    """The overdrive and gate stress that the deck printed for each code."""
+    """The overdrive and the switch and dummy gate stress that the deck printed for each code."""
     figures = {}
     with open(os.path.join(folder, "run.log")) as stream:
         for line in stream:
-            match = re.match(r"^(overdrive|gate_stress)_(\d+) = (\S+)$", line.strip())
+            match = re.match(r"^(overdrive|gate_stress|dummy_stress_a|dummy_stress_b)_(\d+) = (\S+)$", line.strip())
             if match:
                 figures[(match[1], int(match[2]))] = float(match[3])
     for code in CODES:
-        for name in ("overdrive", "gate_stress"):
+        for name in ("overdrive", "gate_stress", "dummy_stress_a", "dummy_stress_b"):
             if (name, code) not in figures or not math.isfinite(figures[(name, code)]):
                 raise ValueError(f"the deck printed no {name} for code {code}")
     return figures
@@ -58,6 +58,8 @@ def main():
     print(f"compression_db = {compression:.4f}")
     print(f"overdrive_v = {figures[('overdrive', CODES[0])]:.4f}")
     print(f"gate_stress_v = {max(figures[('gate_stress', code)] for code in CODES):.4f}")
+    dummies = [figures[(name, code)] for name in ("dummy_stress_a", "dummy_stress_b") for code in CODES]
+    print(f"dummy_stress_v = {max(dummies):.4f}")
     return 0
 
 

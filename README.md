@@ -65,7 +65,7 @@ make          # build the logic and the core layout, run the macro at tt and pri
 make test     # unit tests of the measurement code, the trim, the logic testbenches and the model
 ```
 
-`make signoff` runs `signoff run signoff/argpulsetrim.toml`, which CI runs together with `signoff/lmpc_core.toml`. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Other targets: `make layout` draws the core into `build/lmpc_core.gds`, `make flow` runs tx_control through the kit's OpenROAD flow, `make trim-table` regenerates the trim ratios from the reference's code sweep, `make model-params` refreshes the logic testbench's model parameters from a model run at tt, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, and `make docs VALUES=...` and `make plots RUN_DIR=...` write the results tables and the datasheet plots from a run.
+`make signoff` runs `signoff run signoff/argpulsetrim.toml`, which CI runs together with `signoff/lmpc_core.toml`. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Other targets: `make layout` draws the core into `build/lmpc_core.gds`, `make flow` runs tx_control through the kit's OpenROAD flow, `make trim-table` regenerates the trim ratios from the reference's code sweep, `make model-params` refreshes the logic testbench's model parameters from a model run at tt, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, `make mismatch` runs ten trimmed mismatch samples of the macro at 1 Gpps, and `make docs VALUES=...` and `make plots RUN_DIR=...` write the results tables and the datasheet plots from a run.
 
 ## Files
 
@@ -78,6 +78,6 @@ make test     # unit tests of the measurement code, the trim, the logic testbenc
 | `layout/` | the klayout.db script that draws lmpc_core, and its plot |
 | `benches/` | ngspice testbenches |
 | `scripts/` | the tx and model benches, PSD measurement, trim, trim table, plots and results tables |
-| `signoff/` | sign-off configurations, the locked limits, the pending list and the crossings configuration |
+| `signoff/` | sign-off configurations, the locked limits, the pending list and the crossings and mismatch configurations |
 | `tests/` | unit tests, the logic testbenches, test inputs (`tests/cases/`) and planted faults |
-| `doc/` | datasheet, design review, design notes, plots and the layout picture |
+| `doc/` | datasheet, design review, design notes with the records of attempts in `doc/attempts/`, plots and the layout picture |

@@ -253,17 +253,13 @@ The line charges a 20 fF cap_cmim (with about 15 fF of gates and junctions) at 1
 | DIS width move, fast | not run | -9 % | -9.7 % |
 | DIS open before DUMP lets go, slow_hot | 55 ps | 102 ps | 174 ps |
 
-The last column comes from the window bench after the line was moved to the bottom of the window gates' stacks and VBP was held by a capacitor, with a 2.65 um line capacitor (unequal stores at 50 Mpps and first pulses after a clock stop, below). The window follows the bias resistor far better than the gate-timed line, but the DIS-to-DUMP delay still moves 16.2 % at slow and the DIS width 14.0 % at slow_hot against the row's 10 %. The figures below were taken with the second column's design. Driver-alone runs at ss with the passives at wcs show where it comes from: from 1.2 V to 1.08 V at 27 C the delay grows 17 %, and from 27 C to -40 C at 1.2 V only 3 %. The dump gate reads the ramp with a stack of three NMOS, whose trip point is set by the threshold voltage rather than by VDD, and the DIS and DUMP buffer chains (200 to 290 ps from the window gates to the switch gates) do not cancel at 1.08 V. Three other lines were built and measured, and none was kept:
+The last column comes from the window bench after the line was moved to the bottom of the window gates' stacks and VBP was held by a capacitor, with a 2.65 um line capacitor (unequal stores at 50 Mpps and first pulses after a clock stop, below). The window follows the bias resistor far better than the gate-timed line, but the DIS-to-DUMP delay still moves 16.2 % at slow and the DIS width 14.0 % at slow_hot against the row's 10 %. The figures below were taken with the second column's design. Driver-alone runs at ss with the passives at wcs show where it comes from: from 1.2 V to 1.08 V at 27 C the delay grows 17 %, and from 27 C to -40 C at 1.2 V only 3 %. The dump gate reads the ramp with a stack of three NMOS, whose trip point is set by the threshold voltage rather than by VDD, and the DIS and DUMP buffer chains (200 to 290 ps from the window gates to the switch gates) do not cancel at 1.08 V. Three other lines were built and measured, and none was kept. Each has its record in doc/attempts: two starved lines with comparators (`window_two_lines.md`, 20 % at slow), a falling line started by c0 (`window_falling_line.md`, 18 % at slow and 21 % at slow_hot) and a rising line started after c0 (`window_rising_line.md`, 21 % at slow, 16 % at slow_hot and 18 % at fast, and the slow die's stores starting their precharge 4.4 to 4.6 mV below zero).
 
-1. A short and a long starved line both started from ck_b, each read by the same two-inverter comparator, DIS opened by the short line and DUMP started by the long one. The time between the two comparators still moved 20 % at slow. A dump gate that held DUMP until DIS had opened, added for the 40 % duty cycle, latched half-way at slow (its output stayed at 0.3 V for 300 ps) and was dropped.
-2. A falling line started by c0 itself through an NMOS-starved stage, so that the window always opens before it closes. DIS was 242 ps wide with 115 ps of overlap at tt, the tester figure fell from 206 to 158 mVpp at code 8, and the ss die was out of trim range at the 0.235 V target. With the dump ended two gates after c0 (so that it outlasts DIS at a 40 % duty cycle) the delay still moved 18 % at slow and 21 % at slow_hot.
-3. A rising line started one gate after c0, read low by a skewed inverter for the end of DIS and high by a wider dump gate, with the dump ended two gates after c0. It moved 21 % at slow, 16 % at slow_hot and 18 % at fast. The ss die's tester figure was 140 mVpp at code 8, and the later dump reached into the store's next precharge at 1 Gpps on the slow die, so each store started its precharge 4.4 to 4.6 mV below zero (pulse bench at slow and slow_hot). With the dump ended at c0 instead, the firing store at a 40 % duty cycle on the slow die was never dumped.
-
-The row window_drift stays pending with these records.
+The row window_drift stays pending with these records, which it names as out of reach. The move comes mostly from the supply (17 % from 1.2 to 1.08 V at 27 C in the driver-alone runs above), through the dump gate's trip point and the unstarved buffer chains, which the bias current does not set, so another line alone is not expected to meet the row. A trip point that follows VDD, or buffers on a regulated rail, would be needed.
 
 ## Window collapse at the slow MOS and fast passive crossing (open)
 
-Because the line starts a gate ahead of c0 and the window opens at c0, the DIS width is the ramp time less a gate delay. At ss, 1.08 V and -40 C with the passives at bcs, the ramp is about 20 % shorter than at slow and the gates are at their slowest, so some windows closed before DIS had risen: the pulse and window benches of `make crossings` lost ones at that crossing. Lines started from c0 (the second and third attempts above) open the window robustly, but they missed rows at the CI corners, as listed there. The case is listed in `signoff/pending`.
+Because the line starts a gate ahead of c0 and the window opens at c0, the DIS width is the ramp time less a gate delay. At ss, 1.08 V and -40 C with the passives at bcs, the ramp is about 20 % shorter than at slow and the gates are at their slowest, so some windows closed before DIS had risen: the pulse and window benches of `make crossings` lost ones at that crossing. Lines started from c0 (the falling and rising lines above) open the window robustly, but they missed rows at the CI corners, as their records say. The case is listed in `signoff/pending`.
 
 ## Unequal stores at 50 Mpps
 
@@ -314,49 +310,26 @@ The clean-clone runs with an empty HOME of commit 09559ba (window gates mended, 
 
 # Fire path's dynamic range
 
-The entries below compare the levers on the discharge switch, each tried on the short benches (`signoff sim`, one bench at one corner, outside CI) of commit 09559ba. None of them has been taken into the design yet, so the rows feedthrough_margin and switch_compression stay pending with the figures of CI.
+The discharge switch must pass a store of about 0.55 V at 50 Mpps without compressing and one of about 25 mV at 1 Gpps without adding its own pulse. Seven levers were compared on the short benches (`signoff sim`, one bench at one corner, outside CI), each against the same circuit, and none was taken into the design. Each has its record in doc/attempts:
 
-## Complementary PMOS beside the discharge switch
-
-A PMOS on DISx_N beside each 112 um NMOS switch, with its body on VDD, was meant to conduct where the NMOS loses its overdrive at large V_C and to inject charge of the other sign. All its runs used the schematic core, the baseline too, because lmpc_core is drawn. The best balance was a 112 um PMOS with the NMOS dummies cut from 56 to 24 um on each side:
-
-| figure | corner | baseline | 112 um PMOS, 24 um dummies |
-|---|---|---|---|
-| compression (code 15 against code 1) | slow | 2.54 dB | 2.37 dB |
-| compression | slow_hot | 4.43 dB | 4.39 dB |
-| feedthrough margin | tt | 4.68 dB | 5.06 dB |
-| feedthrough margin | slow | 1.86 dB | 2.08 dB |
-| feedthrough margin | fast | 1.89 dB | 3.16 dB |
-| pulse energy at 1 Gpps | tt | 0.437 fJ | 0.393 fJ |
-
-A 336 um PMOS reached 2.06 dB of compression at slow, mostly because the extra capacitance weakened the code 1 pulse. At code 15 the store is about 0.71 V, so the PMOS has little overdrive on the ss die when cold, and a wider one slows the DISx_N edge that drives it. With I_P off the stores sit at 0 V and the PMOS never conducts, so it only trades overlap charge with the dummies, and the feedthrough margin stayed between 2 and 5 dB for dummies from 0 to 56 um. The lever costs 224 um of PMOS in its own well and a redraw of the core, and 10 % of the 1 Gpps pulse at tt. It was not kept.
-
-## Switch and dummies from one final stage
-
-The DIS and DIS_N final inverters were made equal and skewed high (6 um NMOS, 20 um PMOS), with a small cross-coupled pair between the two predriver outputs, so that on each edge the device that turns on leads the one that turns off and takes the charge that the other releases. Edges that cross exactly at mid-supply (an ideal mirror of DIS standing in for DIS_N) only lowered the I_P-off peak from -42.6 to -47.8 dBm/MHz at tt, because each edge still left spikes of about 8 mV at OUT. The skewed pair crossed at 0.68 to 0.74 V and gave, with the extracted core:
-
-| corner | I_P-off peak, baseline | I_P-off peak, skewed pair | margin, baseline | margin, skewed pair |
+| lever | record | feedthrough margin, tt / slow / fast | compression, slow / slow_hot | why it was not kept |
 |---|---|---|---|---|
-| tt | -42.63 dBm/MHz | -55.61 dBm/MHz | 4.49 dB | 8.54 dB |
-| slow | -45.44 dBm/MHz | -52.98 dBm/MHz | 1.98 dB | 0.04 dB |
-| slow_hot | -45.43 dBm/MHz | -48.55 dBm/MHz | 4.62 dB | 5.62 dB |
-| fast | -42.67 dBm/MHz | -48.64 dBm/MHz | 3.04 dB | 9.37 dB |
+| baseline (schematic core) | | 4.68 / 1.86 / 1.89 dB | 2.54 / 4.43 dB | |
+| complementary PMOS beside the switch | `pmos_beside_switch.md` | 5.06 / 2.08 / 3.16 dB | 2.37 / 4.39 dB | little gain, 10 % of the 1 Gpps pulse, 224 um of PMOS |
+| switch and dummies from one final stage | `one_final_stage.md` | 8.54 / 0.04 / 9.37 dB (extracted core) | not run | the ss die's window 269 ps, margin lost at slow |
+| slow opening edge of DIS | `slow_opening_edge.md` | 7.38 / 7.93 / 8.22 dB (extracted core) | not run | the window collapsed at slow_hot, 1 Gpps signal 3 to 4.6 dB lower |
+| unequal dummies, 34 um on OUT and 72 um on the store | `dummy_split.md` | 5.07 / 2.08 / 4.21 dB | 2.29 dB at slow | 0.2 to 2.3 dB of gain, 18 % of the 1 Gpps pulse |
+| 8 pF stores, 1:12 mirror | `larger_store.md` | 5.21 / 3.97 / 3.46 dB | 5.20 / 5.63 dB | compression worse, reference start-up 320 ns at slow, core 36 % taller |
+| DIS and DIS_N from an ideal 1.3 V rail, 56 um switch | `raised_dis_rail.md` | 5.19 / 3.89 / 5.38 dB | 1.49 / 2.61 dB | the ss die's window too long, 0.8 mA from a pumped rail, 2.5 dB of the 1 Gpps pulse |
 
-The feedthrough peak fell by 3 to 13 dB, but the margin moved much less, because the feedthrough bench's signal figure with I_P on also contains the switch charge, which adds in phase. With the off run taken out, the signal that I_P itself carries at 1 Gpps is about -45.7 dBm/MHz at tt and -51.9 dBm/MHz at slow, so a 15 dB margin needs the switch charge near -61 and -67 dBm/MHz. The weak pull-down also slowed DIS's falling edge by 14 to 20 ps, and the ss die's window at 27 C and 1.2 V grew to 269 ps, over the 256 ps of window_width. With the DIS final NMOS back at 8 um the window held (249 ps) but the tt peak came back to -48.2 dBm/MHz. The lever was not kept. Its runs show that the switch charge is a timing problem between DIS and DIS_N at the switch, and that the margin is bounded by how small the 1 Gpps store voltage is.
+The runs agree on what bounds the feedthrough margin. With the switch charge taken out, the signal that I_P itself carries at 1 Gpps is about -45.7 dBm/MHz at tt and -51.9 dBm/MHz at slow, so a 15 dB margin needs the switch charge near -61 and -67 dBm/MHz. The switch's gate takes about 176 fC at each edge, and the charge reaches OUT during the edges, before the channel ties OUT to the store or after it lets go, so a larger store does not divide it. Half of it is meant to come back from the dummies, but the switch gives 34 % of its charge to OUT at the closing edge and 42 % at the opening edge, so no fixed dummy split cancels both edges. With DIS_N an ideal mirror of DIS and the best split, the I_P-off peak at tt was -48.8 dBm/MHz, 12 dB over the need, and the real DIS_N edge, which has its own buffer, costs another 2.8 to 5.5 dB. A narrower switch has less charge but compresses the 50 Mpps pulse, and the rail that would let it stay narrow lengthened the window beyond its rows. The row feedthrough_margin is therefore recorded as out of reach with this switch-and-dummy fire path, and names the records of the larger store, the dummy split and the raised rail. Meeting it would need a fire path whose own charge does not reach OUT at the edges, which none of the seven levers gives.
 
-## Slow opening edge of DIS
+The compression figure is not set by the overdrive at the peak of OUT alone. A 56 um switch on VDD had more overdrive than the 112 um one (0.361 against 0.312 V at slow) and compressed more (3.40 dB), and part of every gain in the table came from the code 1 pulse losing the switch charge that rides on it. At the codes the ss die trims to, the compression of the trimmed code over code 1 was 1.25 dB at slow and 2.45 dB at slow_hot (schematic core, outside CI), against the row's code 15 over code 1. The row now also runs at slow_hot, and stays pending. The project row swing_per_volt_spread (the model bench's antenna swing per volt of V_C at 1000 Mpps over 50 Mpps, at most 1.5 dB) was added with this work and is pending with the figures of CI.
 
-DIS opens after DUMP has emptied the store, so its falling edge was slowed, with a long 4 um pull-down in the last DIS stage, a long 9 um pull-up in the last DIS_N stage to follow it, and a 4 um pull-up in the window NAND3 so that DIS starts to fall earlier. With the extracted core the opening edge took about 170 ps at tt, and:
+## Mismatch at 1 Gpps
 
-| corner | margin, baseline | margin, slow opening edge |
-|---|---|---|
-| tt | 4.49 dB | 7.38 dB |
-| slow | 1.98 dB | 7.93 dB |
-| slow_hot | 4.62 dB | 1.02 dB |
-| fast | 3.04 dB | 8.22 dB |
+The switch charge is cancelled only as well as the switch and its dummies match, so ten trimmed mismatch samples at tt were run once at 1 Gpps (`make mismatch`, configuration `signoff/mismatch/mismatch_1000.toml`, extracted core, on commit a275ebd). The samples trimmed to codes 9 and 10, and the PSD peak ranged from -44.34 to -43.40 dBm/MHz, a sigma of 0.30 dB. The two stores' pulse energies differed by 0.17 to 1.40 dB at 1 Gpps, against 0.05 dB for the tt corner without mismatch, because each store's switch charge differs from the other's. The 50 Mpps balance row (store_energy_balance) does not see this, since it runs at the corners without mismatch.
 
-The I_P-off peak fell by 3 to 6 dB at tt, slow and fast, and a control run with the NAND3 change alone gave only 0.3 dB. But the switch then stays on while DUMP grounds the store, so the 1 Gpps signal fell by 3 to 4.6 dB at tt, the pulse bench's energy at tt fell from 0.364 to 0.158 fJ, and the I_P-off line at 2 GHz rose 19 dB at slow. At slow_hot the window collapsed (the window bench saw store A send only two ones), and gentler versions that kept slow_hot left the ss die's window at 273 to 316 ps, over the 256 ps of window_width. The long devices make the opening edge depend strongly on the corner, which is what collapses the window at slow_hot. The lever was not kept.
+## Gate stress on the OUT-side dummies (open)
 
-## Levers not yet tried
-
-A larger store with I_P scaled and a DIS high level from a regulated rail were not built. The three levers above agree that the switch charge at 1 Gpps is set by how the DIS and DIS_N edges meet at the switch and by how small V_C is at 1 Gpps (about 28 mV at tt), and that the window cannot absorb a change of the DIS edges without breaking window_width or the slow_hot window. A larger store lowers the switch charge's share at the same PSD, so it is the next lever to try.
+After each pulse OUT rings below ground, to about -0.42 V at fast and code 15, while DIS_N holds the OUT-side dummies' gates at VDD. Their gate-to-channel voltage then reaches 1.54 V at tt (extracted core) and 1.68 V at fast (schematic core), over the 1.32 V of the sg13_lv rating, at codes 15 and 1 at 50 Mpps. The switch_drive bench now prints this as dummy_stress_v, and the row dummy_gate_stress holds it to 1.32 V at every corner. The row is pending. The open switches see about +0.4 V of V_GS at the same moment.

@@ -111,7 +111,7 @@ RESULT_ROWS := \
 	--row "switch_overdrive|Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps|at least 0.3 V|schematic, core extracted" \
 	--row "switch_compression|Energy per V_C^2, code 1 over code 15, 50 Mpps|at most 1 dB|schematic, core extracted" \
 	--row "feedthrough_margin|Signal over switch charge alone, 1000 Mpps|at least 15 dB|schematic, core extracted" \
-	--row "dummy_gate_stress|Gate to channel of the OUT-side dummies, codes 15 and 1, 50 Mpps|at most 1.32 V|schematic, core extracted" \
+	--row "switch_gate_stress|Gate to channel of the store switches and dummies, codes 15 and 1, 50 Mpps|at most 1.32 V|schematic, core extracted" \
 	--row "store_energy_balance|Pulse energy of store A against store B, 50 Mpps|at most 0.3 dB|schematic, core extracted" \
 	--row "window_width|DIS width at 27 C and 1.2 V, 1 Gpps|154 to 256 ps|schematic, core extracted" \
 	--row "window_delay|DIS to DUMP at 27 C and 1.2 V, 1 Gpps|122 to 204 ps|schematic, core extracted" \

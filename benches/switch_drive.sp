@@ -91,6 +91,7 @@ foreach run 15 1
   alterparam code = $run
   reset
   save v(clk) v(disa) v(disb) v(disa_n) v(disb_n) v(out) v(ant) v(replica_gate) @n.xreplica.nsg13_lv_nmos[vth]
+  save v(dumpa) v(dumpb) v(dumpa_n) v(dumpb_n) v(xcore.xstore.csa) v(xcore.xstore.csb)
   tran 1p 412n 0 250p
 
   * Take the gate drive at the peak of OUT in the pulse at 390 ns
@@ -104,15 +105,12 @@ foreach run 15 1
   echo "overdrive_$run = $&overdrive"
   let stress = vecmax(v(replica_gate) - v(out))
   echo "gate_stress_$run = $&stress"
-
-  * Gate to channel of the OUT-side dummies, which OUT's negative lobe raises
-  let dummy_stress_a = vecmax(v(disa_n) - v(out))
-  let dummy_stress_b = vecmax(v(disb_n) - v(out))
-  echo "dummy_stress_a_$run = $&dummy_stress_a"
-  echo "dummy_stress_b_$run = $&dummy_stress_b"
   wrdata switch_drive_{$run}_clk.txt v(clk)
   wrdata switch_drive_{$run}_ant.txt v(ant)
   wrdata switch_drive_{$run}_gates.txt v(disa) v(disb) v(disa_n) v(disb_n) v(out)
+
+  * Gates and channels of every switch and dummy on the stores, for their oxide stress
+  wrdata switch_drive_{$run}_stress.txt v(disa) v(disa_n) v(dumpa) v(dumpa_n) v(xcore.xstore.csa) v(disb) v(disb_n) v(dumpb) v(dumpb_n) v(xcore.xstore.csb) v(out)
   echo "switch_drive: code $run written"
   destroy all
 end

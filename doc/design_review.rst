@@ -389,5 +389,7 @@ The runs of the fire path's levers showed one more case.
        the OUT-side dummies' gates at VDD, so their gate-to-channel voltage
        reaches 1.54 V at tt and 1.68 V at fast, over the 1.32 V rating.
      - serious
-     - Open.
-     - ``switch_drive``, row ``dummy_gate_stress``
+     - Open. Capacitors from DIS_N to OUT in place of the OUT-side
+       dummies take the stress off them in a first cut on the schematic
+       core, which is not drawn yet (design notes).
+     - ``switch_drive``, row ``switch_gate_stress``

@@ -332,4 +332,6 @@ The switch charge is cancelled only as well as the switch and its dummies match,
 
 ## Gate stress on the OUT-side dummies (open)
 
-After each pulse OUT rings below ground, to about -0.42 V at fast and code 15, while DIS_N holds the OUT-side dummies' gates at VDD. Their gate-to-channel voltage then reaches 1.54 V at tt (extracted core) and 1.68 V at fast (schematic core), over the 1.32 V of the sg13_lv rating, at codes 15 and 1 at 50 Mpps. The switch_drive bench now prints this as dummy_stress_v, and the row dummy_gate_stress holds it to 1.32 V at every corner. The row is pending. The open switches see about +0.4 V of V_GS at the same moment.
+After each pulse OUT rings below ground, to about -0.43 V at tt and -0.45 V at fast at code 15, because the input coil still carries the current of the positive lobe when the switch opens, while DIS_N holds the OUT-side dummies' gates at VDD. Their gate-to-channel voltage then reaches 1.54 V at tt (extracted core) and 1.68 V at fast (schematic core), over the 1.32 V of the sg13_lv rating, at codes 15 and 1 at 50 Mpps, and still 1.48 V at tt and 1.62 V at fast at the trimmed codes. The switch_drive bench now prints the largest gate-to-channel voltage of each kind of device on the stores, and the row switch_gate_stress holds the largest to 1.32 V at every corner. At tt the bench gave 1.54 V on the OUT-side dummies, 1.27 V on the store-side dummies, 1.24 V on the dump switches, 1.20 V on the dump dummies and 1.08 V on the discharge switches (extracted core, outside CI). The row is pending.
+
+The negative lobe belongs to the in-band pulse, so it cannot be clamped. A first cut replaces each OUT-side dummy by a 5 x 7 um cap_cmim from DIS_N to OUT and narrows the store-side dummy to 50 um (`doc/attempts/out_dummy_capacitor.md`). On the schematic core it took the stress off OUT and raised the feedthrough margin to 5.02, 2.31 and 4.64 dB at tt, slow and fast, with the 1 Gpps pulse and the compression unchanged, but the store-side dummies and dump switches still saw 1.35 to 1.37 V at fast, where DIS_N and DUMP overshoot the 1.32 V supply. It is not drawn yet. The open switches also see about +0.4 V of V_GS while OUT is low.

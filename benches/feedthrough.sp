@@ -81,6 +81,9 @@ xesdp vdd ant 0 diodevdd_2kv
 xesdn vdd ant 0 diodevss_2kv
 rantenna ant 0 50
 
+* KLU solver: the same figures as the default in less CPU
+.options klu
+
 .control
 save v(clk) v(ant)
 

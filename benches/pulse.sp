@@ -86,6 +86,9 @@ xesdp vdd ant 0 diodevdd_2kv
 xesdn vdd ant 0 diodevss_2kv
 rantenna ant 0 50
 
+* KLU solver: the same figures as the default in less CPU
+.options klu
+
 .control
 save v(clk) v(send) v(disa) v(disa_n) v(disb) v(disb_n) v(dumpa) v(dumpb) v(prea_n) v(preb_n) v(away_n)
 + v(xcore.xstore.csa) v(xcore.xstore.csb) v(xcore.ip) v(out) v(ant) i(vdriver)

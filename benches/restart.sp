@@ -92,6 +92,9 @@ xesdp vdd ant 0 diodevdd_2kv
 xesdn vdd ant 0 diodevss_2kv
 rantenna ant 0 50
 
+* KLU solver: the same figures as the default in less CPU
+.options klu
+
 .control
 save v(ant) v(xcore.xstore.csa) v(xcore.xstore.csb)
 tran 1p 458n 0 250p

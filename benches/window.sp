@@ -86,6 +86,9 @@ rantenna ant 0 50
 * Simulator temperature as a node, so that each record shows the temperature it ran at
 btemperature temperature 0 v=temper
 
+* KLU solver: the same figures as the default in less CPU
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,7 +43,8 @@ SYMBOLS = {50: 16, 200: 32, 500: 32, 1000: 64}
 # -1.7 %, and 3e-4 by -0.21 dB and -4.4 %, but its clean-clone CI run took 24.6 minutes on 8 cores.
 # The likely cause is that the gear method damps the ladder's ringing more over the longer steps
 # of a looser tolerance; this was not checked further.
-SPICE_OPTIONS = ".options method=gear reltol=5e-4"
+# KLU gave the same figures as the default sparse solver in a tx run at fast, in 13 % less CPU.
+SPICE_OPTIONS = ".options method=gear reltol=5e-4 klu"
 # Only nets: device names change once the core is extracted
 NODES = ["v(ant)", "i(vsup)", "v(clk)", "v(xdut.send)", "v(xdut.xcore.ip)"]
 

@@ -48,7 +48,7 @@ Every PSD figure is computed from the antenna voltage of a transistor-level tran
 
 `model/argpulsetrim_model.sv` is a real-number SystemVerilog model of the macro. It maps the PRR and the trim code to V_C = I_P(code) (T_b - t_l) / C_S, where t_l is the precharge time lost to the steering at each edge, and to the pulse spectra G1 = V_C H(f; V_C) + F1 for a one and G0 = F0 for a zero. F1 and F0 are the fixed pulses that the switches add with I_P off. H is taken at the store voltages of 50, 500 and 1000 Mpps and interpolated piecewise linearly in V_C, because the antenna swing per volt of V_C is not monotonic: the discharge switch compresses the large pulses of low PRRs, and at the smallest store voltages the switch charge takes part of the pulse. H, V_C and the fixed pulses are each the mean of the two stores. The model forms the PSD peak in 1 MHz bins exactly as `scripts/psd.py` does. Its clocked port turns SEND, HOLD, REF_EN and TRIM into one pulse energy per symbol, with the reference's settling and the stopped-clock guard, and the logic testbench runs tx_control's RTL against it. The model does not limit V_C at the mirror's compliance, so it holds only for clock stops shorter than the guard.
 
-The `model` bench takes the parameters at each corner from block runs: the reference's code sweep (I_P for every code, schematic), single pulses of the driver, the extracted core and the ladder at 50, 500 and 1000 Mpps with I_P on and off, one from each store, and the trim run. It then runs the trimmed macro at 200 Mpps, runs the model in Icarus over 24 PRRs from 50 Mpps to 1 Gpps, and compares the two at 200 Mpps.
+The `model` bench takes the parameters at each corner from block runs: the reference's code sweep (I_P for every code, schematic), single pulses of the driver, the extracted core and the ladder at 50, 500 and 1000 Mpps with I_P on and off, one from each store, and the trim run. It then runs the trimmed macro at 200 Mpps, runs the model in Icarus over 24 PRRs from 50 Mpps to 1 Gpps, and compares the two at 200 Mpps. From the single pulses it also gives the antenna swing per volt of V_C at 1000 Mpps over that at 50 Mpps, which the switch's compression of the large pulses and its own charge on the small ones both raise.
 
 ![PSD peak against PRR from the model](psd_prr.png)
 
@@ -76,8 +76,9 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 | Precharge of a store over I_P T_b, 1000 Mpps | at least 0.9 | 0.9696 | 0.9501 | 0.9694 | 0.9924 | T_b | schematic, core extracted |
 | V_C of C_A over C_B, 1000 Mpps | 0.98 to 1.02 | 0.99 | 1.003 | 1.006 | 0.9874 |  | schematic, core extracted |
 | Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps | at least 0.3 V | n/a | 0.3157 | n/a | n/a | V | schematic, core extracted |
-| Energy per V_C^2, code 1 over code 15, 50 Mpps | at most 1 dB | n/a | 2.807 | n/a | n/a | dB | schematic, core extracted |
+| Energy per V_C^2, code 1 over code 15, 50 Mpps | at most 1 dB | n/a | 2.807 | 4.558 | n/a | dB | schematic, core extracted |
 | Signal over switch charge alone, 1000 Mpps | at least 15 dB | 4.493 | 1.975 | 4.615 | 3.044 | dB | schematic, core extracted |
+| Gate to channel of the store switches and dummies, codes 15 and 1, 50 Mpps | at most 1.32 V | 1.543 | 1.312 | 1.277 | 1.692 | V | schematic, core extracted |
 | Pulse energy of store A against store B, 50 Mpps | at most 0.3 dB | 0.0168 | 0.0014 | 0.0762 | 0.0957 | dB | schematic, core extracted |
 | DIS width at 27 C and 1.2 V, 1 Gpps | 154 to 256 ps | 202.1 | 251.7 | 251.7 | 159.9 | ps | schematic, core extracted |
 | DIS to DUMP at 27 C and 1.2 V, 1 Gpps | 122 to 204 ps | 150 | 175.5 | 175.5 | 128.8 | ps | schematic, core extracted |
@@ -88,7 +89,7 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 | Window bias settling to 1 % | at most 300 ns | 111.9 | 148 | 156.2 | 85.14 | ns | schematic |
 | Window bias current over VDD against 27 C and 1.2 V | -3 to 3 % | 0 | -0.5195 | -1.772 | 0.3161 | % | schematic |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the slow corner).
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the ss corners only).
 <!-- results transmitter end -->
 
 ![PSD at 50 and 1000 Mpps against the FCC indoor mask](psd_mask.png)
@@ -100,8 +101,9 @@ The model against the transistors:
 |---|---|---|---|---|---|---|---|
 | Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 0.231 | 0.4126 | 0.0613 | 0.0947 | dB | model against schematic with extracted core |
 | PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only) | at most 3 dB | 5.457 | n/a | n/a | n/a | dB | model |
+| Antenna swing per volt of V_C, 1000 over 50 Mpps, single pulses | at most 1.5 dB | 1.839 | 2.038 | 4.701 | 1.807 | dB | schematic, core extracted |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. Both are taken after trim, with the model's parameters from block runs at the same corner.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. All are taken after trim, with the model's parameters from block runs at the same corner.
 <!-- results model end -->
 
 The control logic, in Icarus and through the kit's OpenROAD flow:
@@ -115,7 +117,7 @@ The control logic, in Icarus and through the kit's OpenROAD flow:
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.061 | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.072 | ns | OpenROAD flow |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 <!-- results logic end -->
 
 The drawn core alone, from its extracted netlist:
@@ -125,7 +127,7 @@ The drawn core alone, from its extracted netlist:
 |---|---|---|---|---|---|---|---|
 | Core start-up to 1 %, extracted | at most 300 ns | 185.6 | 197.5 | 258 | 197.8 | ns | extracted layout |
 
-Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit a4162f1 with an empty HOME, 2026-12-24. The core runs at fixed trim codes 8, 0 and 15.
+Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. The core runs at fixed trim codes 8, 0 and 15.
 <!-- results core end -->
 
 ![lmpc_core layout](lmpc_core.png)
@@ -136,4 +138,13 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 ## Limitations
 
-At 1 Gpps the gate charge of the discharge switches is comparable with the pulse, so the signal stands only 2.0 to 4.6 dB above the PSD with I_P off (feedthrough bench, CI run named under Results, core extracted), against the 15 dB that the design review asks, and the 1 Gpps PSD depends on the switch edges as well as on V_C. The discharge switch also compresses the large pulses of low PRRs: the in-band energy per V_C^2 at code 15 lies 2.8 dB under that at code 1 at slow (switch_drive bench, same run, core extracted), against 1 dB. The PSD peak therefore rises by 4.2 dB from 50 Mpps to 1 Gpps at tt in the transistor runs, and the model's sweep varies by 5.5 dB, against the 3 dB stretch goal (same run). A complementary PMOS switch, switch and dummy edges from one final stage, and a slow opening edge of DIS were each tried on the short benches outside CI, and none reached the 15 dB or the 1 dB (`doc/design_notes.md`). The window is timed by the bias current, but in the same run (window bench, core extracted) its DIS-to-DUMP delay still moves 16.2 % at slow, and its DIS width 14.0 % at slow_hot, against the same die at 27 C and 1.2 V, against 10 %, mostly with the supply. At the slow MOS and fast passive crossing (ss, 1.08 V, -40 C, passives bcs; `make crossings`, schematic core, run outside CI) some windows close before they have opened, and ones are lost. At the slow_hot crossing with a schematic core the two stores' voltages at 1 Gpps differ by 2.1 %, against 2 %. `signoff/pending` lists what is still open, with its figures.
+The figures below come from the CI run named under Results (core extracted) unless a sentence names other runs.
+
+At 1 Gpps the store holds only about 25 mV, and the gate charge of the discharge switches reaches OUT at the DIS edges, so the signal stands only 2.0 to 4.6 dB above the PSD with I_P off (feedthrough bench), against 15 dB. The 1 Gpps PSD therefore depends on the switch edges as well as on V_C. At 50 Mpps the switch compresses the large pulses: the in-band energy per V_C^2 at code 15 lies 2.8 dB (slow) and 4.6 dB (slow_hot) under that at code 1, against 1 dB, and the antenna swing per volt of V_C from single pulses is 1.8 to 4.7 dB larger at 1000 Mpps than at 50 Mpps (model bench), against 1.5 dB. The PSD peak after trim at tt rises from -47.95 dBm/MHz at 50 Mpps to -43.73 dBm/MHz at 1 Gpps, and the model's sweep varies by 5.5 dB, against the 3 dB stretch goal. Seven changes of the fire path were compared on the short benches outside CI (`doc/design_notes.md` and the records in `doc/attempts/`), and none reached 15 dB or 1 dB without breaking another row, so the feedthrough row is recorded as out of reach.
+
+After each 50 Mpps pulse OUT rings below ground while the OUT-side dummies of the discharge switches hold VDD on their gates, so their gate-to-channel voltage reaches 1.54 V at tt and 1.69 V at fast (switch_drive bench), over the 1.32 V rating of the sg13_lv devices. A first cut with capacitors in place of those dummies is recorded, but it is not in the drawn core.
+
+Ten trimmed mismatch samples at tt and 1 Gpps (`make mismatch`, run once outside CI on commit a275ebd) gave PSD peaks from -44.34 to -43.40 dBm/MHz, a sigma of 0.30 dB, and the two stores' pulse energies differed by 0.17 to 1.40 dB, against 0.05 dB without mismatch.
+
+The window is timed by the bias current, but its DIS-to-DUMP delay still moves 16.2 % at slow, and its DIS width 14.0 % at slow_hot, against the same die at 27 C and 1.2 V (window bench), against 10 %, mostly with the supply. At the slow MOS and fast passive crossing (ss, 1.08 V, -40 C, passives bcs; `make crossings`, schematic core, run outside CI) some windows close before they have opened, and ones are lost. At the slow_hot crossing with a schematic core the two stores' voltages at 1 Gpps differ by 2.1 %, against 2 %. `signoff/pending` lists what is still open, with its figures.
+

@@ -306,7 +306,9 @@ The clean-clone run of commit f8d3b0b (reltol 5e-4, before the last two changes)
 
 The clean-clone run of commit a6158df with an empty HOME, whose figures are in the results tables, took 1410 s (23.5 minutes) of wall time and 164 CPU-minutes on 8 cores: 1211 s for the transmitter's rows, 142 s for its faults and 14 s for the core's rows, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. Its tx runs took the same time points as those of f8d3b0b but 23 to 53 % more CPU, with nothing else running, so the machine's speed alone moves CI by a few minutes and the margin under 25 minutes is small. There, the model bench gave 0.21, 0.005, 0.61 and 0.37 dB against the transistors at tt, slow, slow_hot and fast, and the model's PRR sweep varied by 3.94 dB at tt.
 
-The clean-clone runs with an empty HOME of commit 09559ba (window gates mended, VBP held) and of commit a4162f1 (the same circuits with the 0.21 V trim target), with nothing else on the machine, took 1322 s and 1345 s of wall time, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. The results tables come from the run of a4162f1, in which the transmitter's rows took 1147 s and its faults 140 s.
+The clean-clone runs with an empty HOME of commit 09559ba (window gates mended, VBP held) and of commit a4162f1 (the same circuits with the 0.21 V trim target), with nothing else on the machine, took 1322 s and 1345 s of wall time, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. In the run of a4162f1 the transmitter's rows took 1147 s and its faults 140 s.
+
+The clean-clone run of commit 113725d with an empty HOME and nothing else on the machine, which added the switch_drive bench at tt, slow_hot and fast, took 1557 s (26.0 minutes): 1351 s for the transmitter's rows, 150 s for its faults and 21 s for the core's rows. The results tables come from this run. Its benches each took 10 to 40 % more wall time than in the run of a4162f1, with the same time points, and the run was CPU-bound (about 180 CPU-minutes on 8 cores, estimated from the run folders' file times). The transistor benches now use the KLU solver. In a tx run at fast it gave the same figures as the default solver to every printed digit, with the same time points, in 542 s of CPU against 620 s, and the window, restart, feedthrough, switch_drive and pulse benches at tt gave the same figures (signoff sim, outside CI). The reference_noise bench keeps the default solver, because KLU breaks .noise.
 
 # Fire path's dynamic range
 

@@ -62,9 +62,9 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 | PSD peak in 3.1 to 10.6 GHz, 200 Mpps (typical corner only) | -54 to -41.3 dBm/MHz | -47.33 | n/a | n/a | n/a | dBm/MHz | schematic, core extracted |
 | PSD peak in 3.1 to 10.6 GHz, 500 Mpps (typical corner only) | -54 to -41.3 dBm/MHz | -46.39 | n/a | n/a | n/a | dBm/MHz | schematic, core extracted |
 | PSD peak in 3.1 to 10.6 GHz, 50 Mpps | -54 to -41.3 dBm/MHz | -47.95 | -50.14 | -50.62 | -47.29 | dBm/MHz | schematic, core extracted |
-| PSD peak in 3.1 to 10.6 GHz, 1000 Mpps | -54 to -41.3 dBm/MHz | -43.73 | -48.97 | -45.56 | -46.82 | dBm/MHz | schematic, core extracted |
+| PSD peak in 3.1 to 10.6 GHz, 1000 Mpps | -54 to -41.3 dBm/MHz | -43.73 | -48.97 | -45.55 | -46.82 | dBm/MHz | schematic, core extracted |
 | Highest PSD in 0.96 to 1.61 GHz, 50 Mpps | at most -75.3 dBm/MHz | -86.69 | -84.97 | -86.96 | -87.78 | dBm/MHz | schematic, core extracted |
-| Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps | at most -75.3 dBm/MHz | -82.2 | -84.01 | -84.07 | -82.33 | dBm/MHz | schematic, core extracted |
+| Highest PSD in 0.96 to 1.61 GHz, 1000 Mpps | at most -75.3 dBm/MHz | -82.2 | -84.01 | -84.2 | -82.33 | dBm/MHz | schematic, core extracted |
 | Symbol errors | 0 | 0 | 0 | 0 | 0 | symbols | schematic, core extracted |
 | Supply power, 1000 Mpps | at most 2 mW | 1.717 | n/a | n/a | n/a | mW | schematic, core extracted |
 | Supply power, 50 Mpps (stretch) | at most 0.3 mW | 0.256 | n/a | n/a | n/a | mW | schematic, core extracted |
@@ -73,23 +73,23 @@ Every figure below is taken after trim unless the table says otherwise. The tran
 | Reference settling to 1 % | at most 300 ns | 196.9 | 193.8 | 264.3 | 151.2 | ns | schematic |
 | Trim span | at least 9 dB | 9.119 | 9.083 | 9.008 | 9.046 | dB | schematic |
 | Largest trim step | at most 1 dB | 0.9227 | 0.9316 | 0.9202 | 0.9245 | dB | schematic |
-| Precharge of a store over I_P T_b, 1000 Mpps | at least 0.9 | 0.9696 | 0.9501 | 0.9694 | 0.9924 | T_b | schematic, core extracted |
-| V_C of C_A over C_B, 1000 Mpps | 0.98 to 1.02 | 0.99 | 1.003 | 1.006 | 0.9874 |  | schematic, core extracted |
+| Precharge of a store over I_P T_b, 1000 Mpps | at least 0.9 | 0.9696 | 0.9501 | 0.9694 | 0.9923 | T_b | schematic, core extracted |
+| V_C of C_A over C_B, 1000 Mpps | 0.98 to 1.02 | 0.99 | 1.003 | 1.006 | 0.9873 |  | schematic, core extracted |
 | Discharge switch V_GS - V_th at the OUT peak, code 15, 50 Mpps | at least 0.3 V | n/a | 0.3157 | n/a | n/a | V | schematic, core extracted |
-| Energy per V_C^2, code 1 over code 15, 50 Mpps | at most 1 dB | n/a | 2.807 | 4.558 | n/a | dB | schematic, core extracted |
-| Signal over switch charge alone, 1000 Mpps | at least 15 dB | 4.493 | 1.975 | 4.615 | 3.044 | dB | schematic, core extracted |
+| Energy per V_C^2, code 1 over code 15, 50 Mpps | at most 1 dB | n/a | 2.806 | 4.558 | n/a | dB | schematic, core extracted |
+| Signal over switch charge alone, 1000 Mpps | at least 15 dB | 4.493 | 1.976 | 4.616 | 3.046 | dB | schematic, core extracted |
 | Gate to channel of the store switches and dummies, codes 15 and 1, 50 Mpps | at most 1.32 V | 1.543 | 1.312 | 1.277 | 1.692 | V | schematic, core extracted |
 | Pulse energy of store A against store B, 50 Mpps | at most 0.3 dB | 0.0168 | 0.0014 | 0.0762 | 0.0957 | dB | schematic, core extracted |
 | DIS width at 27 C and 1.2 V, 1 Gpps | 154 to 256 ps | 202.1 | 251.7 | 251.7 | 159.9 | ps | schematic, core extracted |
-| DIS to DUMP at 27 C and 1.2 V, 1 Gpps | 122 to 204 ps | 150 | 175.5 | 175.5 | 128.8 | ps | schematic, core extracted |
-| Window move against the same die at 27 C and 1.2 V | at most 10 % | 0 | 16.18 | 14.02 | 9.721 | % | schematic, core extracted |
+| DIS to DUMP at 27 C and 1.2 V, 1 Gpps | 122 to 204 ps | 150 | 175.4 | 175.4 | 128.8 | ps | schematic, core extracted |
+| Window move against the same die at 27 C and 1.2 V | at most 10 % | 0 | 16.2 | 14 | 9.719 | % | schematic, core extracted |
 | DIS and DUMP both closed, 1 Gpps | at least 15 ps | 78.65 | 100.4 | 62.1 | 50.96 | ps | schematic, core extracted |
 | DIS open before DUMP lets go, 1 Gpps, 40 % duty | at least 20 ps | 236.6 | 122.1 | 174.2 | 276.4 | ps | schematic, core extracted |
 | Window bias loop phase margin | at least 45 deg | 82.57 | 82.11 | 86.04 | 82.97 | deg | schematic |
 | Window bias settling to 1 % | at most 300 ns | 111.9 | 148 | 156.2 | 85.14 | ns | schematic |
 | Window bias current over VDD against 27 C and 1.2 V | -3 to 3 % | 0 | -0.5195 | -1.772 | 0.3161 | % | schematic |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the ss corners only).
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 0fcb557 with an empty HOME, 2026-12-24. PSD, power and symbol figures are taken after trim, the others at fixed trim codes. n/a marks a row that is taken at fewer corners (the specification sets it at the typical corner only, or the row is set at the ss corners only).
 <!-- results transmitter end -->
 
 ![PSD at 50 and 1000 Mpps against the FCC indoor mask](psd_mask.png)
@@ -99,11 +99,11 @@ The model against the transistors:
 <!-- results model begin: generated by scripts/results_table.py, do not edit -->
 | Figure | Limit | tt | slow | slow_hot | fast | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 0.231 | 0.4126 | 0.0613 | 0.0947 | dB | model against schematic with extracted core |
+| Model against transistors, PSD peak at 200 Mpps | at most 1.5 dB | 0.231 | 0.4068 | 0.0613 | 0.0959 | dB | model against schematic with extracted core |
 | PSD peak variation, 50 Mpps to 1 Gpps (stretch, typical corner only) | at most 3 dB | 5.457 | n/a | n/a | n/a | dB | model |
 | Antenna swing per volt of V_C, 1000 over 50 Mpps, single pulses | at most 1.5 dB | 1.839 | 2.038 | 4.701 | 1.807 | dB | schematic, core extracted |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. All are taken after trim, with the model's parameters from block runs at the same corner.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 0fcb557 with an empty HOME, 2026-12-24. All are taken after trim, with the model's parameters from block runs at the same corner.
 <!-- results model end -->
 
 The control logic, in Icarus and through the kit's OpenROAD flow:
@@ -117,7 +117,7 @@ The control logic, in Icarus and through the kit's OpenROAD flow:
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.061 | ns | OpenROAD flow |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.072 | ns | OpenROAD flow |
 
-Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
+Run: signoff run signoff/argpulsetrim.toml in .ci/run on a clean clone of commit 0fcb557 with an empty HOME, 2026-12-24. The logic runs once, without a process corner, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners.
 <!-- results logic end -->
 
 The drawn core alone, from its extracted netlist:
@@ -127,7 +127,7 @@ The drawn core alone, from its extracted netlist:
 |---|---|---|---|---|---|---|---|
 | Core start-up to 1 %, extracted | at most 300 ns | 185.6 | 197.5 | 258 | 197.8 | ns | extracted layout |
 
-Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit 113725d with an empty HOME, 2026-12-24. The core runs at fixed trim codes 8, 0 and 15.
+Run: signoff run signoff/lmpc_core.toml in .ci/run on a clean clone of commit 0fcb557 with an empty HOME, 2026-12-24. The core runs at fixed trim codes 8, 0 and 15.
 <!-- results core end -->
 
 ![lmpc_core layout](lmpc_core.png)
@@ -140,7 +140,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 The figures below come from the CI run named under Results (core extracted) unless a sentence names other runs.
 
-At 1 Gpps the store holds only about 25 mV, and the gate charge of the discharge switches reaches OUT at the DIS edges, so the signal stands only 2.0 to 4.6 dB above the PSD with I_P off (feedthrough bench), against 15 dB. The 1 Gpps PSD therefore depends on the switch edges as well as on V_C. At 50 Mpps the switch compresses the large pulses: the in-band energy per V_C^2 at code 15 lies 2.8 dB (slow) and 4.6 dB (slow_hot) under that at code 1, against 1 dB, and the antenna swing per volt of V_C from single pulses is 1.8 to 4.7 dB larger at 1000 Mpps than at 50 Mpps (model bench), against 1.5 dB. The PSD peak after trim at tt rises from -47.95 dBm/MHz at 50 Mpps to -43.73 dBm/MHz at 1 Gpps, and the model's sweep varies by 5.5 dB, against the 3 dB stretch goal. Seven changes of the fire path were compared on the short benches outside CI (`doc/design_notes.md` and the records in `doc/attempts/`), and none reached 15 dB or 1 dB without breaking another row, so the feedthrough row is recorded as out of reach.
+At 1 Gpps the store holds only about 25 mV, and the gate charge of the discharge switches reaches OUT at the DIS edges, so the signal stands only 2.0 to 4.6 dB above the PSD with I_P off (feedthrough bench), against 15 dB. The 1 Gpps PSD therefore depends on the switch edges as well as on V_C. At 50 Mpps the switch compresses the large pulses: the in-band energy per V_C^2 at code 15 lies 2.8 dB (slow) and 4.6 dB (slow_hot) under that at code 1, against 1 dB, and the antenna swing per volt of V_C from single pulses is 1.8 to 4.7 dB larger at 1000 Mpps than at 50 Mpps (model bench), against 1.5 dB. The PSD peak after trim at tt rises from -47.95 dBm/MHz at 50 Mpps to -43.73 dBm/MHz at 1 Gpps, and the model's sweep varies by 5.5 dB, against the 3 dB stretch goal. Seven changes of the fire path were compared on the short benches outside CI (`doc/design_notes.md` and the records in `doc/attempts/`), and none reached 15 dB or 1 dB without breaking another row, so the feedthrough row is recorded as out of reach. An ideal 1.3 V rail for the DIS drive with a 56 um switch brought the swing per volt within 1.5 dB at tt and slow_hot on the schematic core, but lengthened the ss die's window beyond its rows.
 
 After each 50 Mpps pulse OUT rings below ground while the OUT-side dummies of the discharge switches hold VDD on their gates, so their gate-to-channel voltage reaches 1.54 V at tt and 1.69 V at fast (switch_drive bench), over the 1.32 V rating of the sg13_lv devices. A first cut with capacitors in place of those dummies is recorded, but it is not in the drawn core.
 

@@ -308,7 +308,9 @@ The clean-clone run of commit a6158df with an empty HOME, whose figures are in t
 
 The clean-clone runs with an empty HOME of commit 09559ba (window gates mended, VBP held) and of commit a4162f1 (the same circuits with the 0.21 V trim target), with nothing else on the machine, took 1322 s and 1345 s of wall time, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. In the run of a4162f1 the transmitter's rows took 1147 s and its faults 140 s.
 
-The clean-clone run of commit 113725d with an empty HOME and nothing else on the machine, which added the switch_drive bench at tt, slow_hot and fast, took 1557 s (26.0 minutes): 1351 s for the transmitter's rows, 150 s for its faults and 21 s for the core's rows. The results tables come from this run. Its benches each took 10 to 40 % more wall time than in the run of a4162f1, with the same time points, and the run was CPU-bound (about 180 CPU-minutes on 8 cores, estimated from the run folders' file times). The transistor benches now use the KLU solver. In a tx run at fast it gave the same figures as the default solver to every printed digit, with the same time points, in 542 s of CPU against 620 s, and the window, restart, feedthrough, switch_drive and pulse benches at tt gave the same figures (signoff sim, outside CI). The reference_noise bench keeps the default solver, because KLU breaks .noise.
+The clean-clone run of commit 113725d with an empty HOME and nothing else on the machine, which added the switch_drive bench at tt, slow_hot and fast, took 1557 s (26.0 minutes): 1351 s for the transmitter's rows, 150 s for its faults and 21 s for the core's rows. Its benches each took 10 to 40 % more wall time than in the run of a4162f1, with the same time points, and the run was CPU-bound (about 180 CPU-minutes on 8 cores, estimated from the run folders' file times). The transistor benches now use the KLU solver. In a tx run at fast it gave the same figures as the default solver to every printed digit, with the same time points, in 542 s of CPU against 620 s, and the window, restart, feedthrough, switch_drive and pulse benches at tt gave the same figures (signoff sim, outside CI). The reference_noise bench keeps the default solver, because KLU breaks .noise.
+
+The clean-clone run of commit 0fcb557 (KLU) with an empty HOME and nothing else on the machine took 1332 s (22.2 minutes): 1115 s for the transmitter's rows, 145 s for its faults and 33 s for the core's rows, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. The results tables come from this run. Against the run of 113725d, most figures agreed to every printed digit. The largest moves were -0.13 dB in the GPS-band PSD at slow_hot and 1 Gpps, -0.013 dB in restart_first_pulse at fast, -0.006 dB in model_agreement at slow, +0.03 % in window_drift at slow and -0.05 ps in the ss die's window width.
 
 # Fire path's dynamic range
 
@@ -326,7 +328,16 @@ The discharge switch must pass a store of about 0.55 V at 50 Mpps without compre
 
 The runs agree on what bounds the feedthrough margin. With the switch charge taken out, the signal that I_P itself carries at 1 Gpps is about -45.7 dBm/MHz at tt and -51.9 dBm/MHz at slow, so a 15 dB margin needs the switch charge near -61 and -67 dBm/MHz. The switch's gate takes about 176 fC at each edge, and the charge reaches OUT during the edges, before the channel ties OUT to the store or after it lets go, so a larger store does not divide it. Half of it is meant to come back from the dummies, but the switch gives 34 % of its charge to OUT at the closing edge and 42 % at the opening edge, so no fixed dummy split cancels both edges. With DIS_N an ideal mirror of DIS and the best split, the I_P-off peak at tt was -48.8 dBm/MHz, 12 dB over the need, and the real DIS_N edge, which has its own buffer, costs another 2.8 to 5.5 dB. A narrower switch has less charge but compresses the 50 Mpps pulse, and the rail that would let it stay narrow lengthened the window beyond its rows. The row feedthrough_margin is therefore recorded as out of reach with this switch-and-dummy fire path, and names the records of the larger store, the dummy split and the raised rail. Meeting it would need a fire path whose own charge does not reach OUT at the edges, which none of the seven levers gives.
 
-The compression figure is not set by the overdrive at the peak of OUT alone. A 56 um switch on VDD had more overdrive than the 112 um one (0.361 against 0.312 V at slow) and compressed more (3.40 dB), and part of every gain in the table came from the code 1 pulse losing the switch charge that rides on it. At the codes the ss die trims to, the compression of the trimmed code over code 1 was 1.25 dB at slow and 2.45 dB at slow_hot (schematic core, outside CI), against the row's code 15 over code 1. The row now also runs at slow_hot, and stays pending. The project row swing_per_volt_spread (the model bench's antenna swing per volt of V_C at 1000 Mpps over 50 Mpps, at most 1.5 dB) was added with this work and is pending with the figures of CI.
+The compression figure is not set by the overdrive at the peak of OUT alone. A 56 um switch on VDD had more overdrive than the 112 um one (0.361 against 0.312 V at slow) and compressed more (3.40 dB), and part of every gain in the table came from the code 1 pulse losing the switch charge that rides on it. At the codes the ss die trims to, the compression of the trimmed code over code 1 was 1.25 dB at slow and 2.45 dB at slow_hot (schematic core, outside CI), against the row's code 15 over code 1. The row now also runs at slow_hot, and stays pending. The project row swing_per_volt_spread (the model bench's antenna swing per volt of V_C at 1000 Mpps over 50 Mpps, at most 1.5 dB) was added with this work and is pending with the figures of CI. Three of the changes were also run through the model bench with the schematic core (outside CI, commit 0fcb557 with each change applied):
+
+| change | swing per volt spread, tt / slow_hot | model PSD variation over PRR, tt |
+|---|---|---|
+| none (schematic core) | 1.66 / 3.50 dB | 5.80 dB |
+| 8 pF stores, 1:12 mirror | 2.55 / 4.76 dB | 4.19 dB |
+| 1.3 V DIS rail, 56 um switch, DUMP shifted | 0.78 / 1.04 dB | 4.52 dB |
+| capacitors for the OUT-side dummies | 1.30 / 3.71 dB | 5.82 dB |
+
+Only the raised rail met the swing-per-volt aim at both corners, and it missed the window rows at slow, so no change reached the 3 dB of prr_flatness.
 
 ## Mismatch at 1 Gpps
 

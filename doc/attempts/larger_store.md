@@ -23,3 +23,5 @@ The I_P-off peak fell by only 0.2 to 1.0 dB for twice the store, and the off run
 The stiffer store also raised the tester figure, so every die trimmed 1 to 4 codes lower. With the tx bench at tt, slow and fast and the feedthrough bench rerun at each die's code, 8 pF gave margins of 4.14, 3.97, 6.10 and 1.03 dB (tt, slow, slow_hot, fast) against 4.68, 2.53, 5.72 and 1.22 dB for 4 pF, and power at tt rose from 0.249 to 0.327 mW at 50 Mpps and from 1.705 to 1.792 mW at 1 Gpps. At the trimmed codes the tt PSD peak moved 3.72 dB from 50 Mpps to 1 Gpps, against 4.88 dB for 4 pF in the same runs.
 
 The larger store was not kept. Its margin stayed 9 to 14 dB short of 15 dB, the compression row became worse, reference_startup missed its 300 ns at slow with the 1:12 mirror, and the 8 pF stores would make the drawn core about 36 % taller.
+
+The 8 pF variant with the 1:12 mirror was also run through the model bench (model bench with the schematic core, `signoff sim` at tt and slow_hot, outside CI, on commit 0fcb557 with the change applied). The antenna swing per volt of V_C at 1000 Mpps over that at 50 Mpps was 2.55 dB at tt and 4.76 dB at slow_hot, against 1.66 and 3.50 dB with 4 pF, and the model's PSD peak varied by 4.19 dB from 50 Mpps to 1 Gpps at tt, against 5.80 dB, with the dies trimmed to codes 5 and 8.

@@ -18,3 +18,5 @@ A capacitor of about 54 fF from DIS_N to OUT returns the charge that the switch'
 With the capacitors and 50 um store-side dummies, the I_P-off peak was -42.48, -45.70 and -40.35 dBm/MHz at tt, slow and fast (-42.47, -44.47 and -40.92 with the lv dummies), and the start rows stayed within 0.25 mV. At fast the store-side dummies still saw 1.35 to 1.37 V and the dump switches 1.35 V (1.39 to 1.40 V and 1.35 V with the lv dummies), because DIS_N and DUMP overshoot the 1.32 V supply when the switches' gates are kicked, so the row would stay missed at fast by about 0.05 V.
 
 The change was not drawn. It removes XMDISAO and XMDISBO from the drawn core, adds two cap_cmim of 5 x 7 um with the top plate on OUT (the bottom plate's parasitic then loads DIS_N and shows only in the extracted core), and narrows XMDISAC and XMDISBC from 56 to 50 um.
+
+The capacitors with 50 um store-side dummies were also run through the model bench (model bench with the schematic core, `signoff sim` at tt and slow_hot, outside CI, on commit 0fcb557 with the change applied). The antenna swing per volt of V_C at 1000 Mpps over that at 50 Mpps was 1.30 dB at tt and 3.71 dB at slow_hot, against 1.66 and 3.50 dB with the lv dummies, and the model's PSD peak varied by 5.82 dB from 50 Mpps to 1 Gpps at tt, against 5.80 dB.

@@ -23,3 +23,5 @@ The compression gain is mostly not the switch passing the large pulse better. Fr
 In the last variant the window at tt met its rows (DIS 224.8 ps, DIS to DUMP 177.8 ps), but the ss die's DIS-to-DUMP delay at 27 C and 1.2 V was 209.3 ps, over the 204 ps of window_delay, and its DIS width 277.2 ps (256.7 ps on VDD with the schematic core, both over 256 ps).
 
 The rail was not built. At best it left compression at 1.5 and 2.6 dB and the margin 10 dB short of its aim, cost 2.5 dB of the 1 Gpps pulse at tt, and needs about 0.8 mA from the rail at 1 Gpps, which a pump from VDD would at least double, against the 0.96 mA of the whole driver.
+
+The last variant (56 um switch, DUMP shifted) was also run through the model bench (model bench with the schematic core, `signoff sim` at tt and slow_hot, outside CI, on commit 0fcb557 with the change applied). The antenna swing per volt of V_C at 1000 Mpps over that at 50 Mpps, which the row swing_per_volt_spread holds to 1.5 dB, was 0.78 dB at tt and 1.04 dB at slow_hot, against 1.66 and 3.50 dB without the rail, and the model's PSD peak varied by 4.52 dB from 50 Mpps to 1 Gpps at tt, against 5.80 dB, and by 4.00 dB at slow_hot, against 7.16 dB. The tt die trimmed to code 8 and the ss die to code 13, and the model agreed with the transistors at 200 Mpps within 0.27 and 0.37 dB. The rail is the only lever that met the swing-per-volt aim, but not the window rows at slow.

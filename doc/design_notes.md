@@ -312,6 +312,8 @@ The clean-clone run of commit 113725d with an empty HOME and nothing else on the
 
 The clean-clone run of commit 0fcb557 (KLU) with an empty HOME and nothing else on the machine took 1332 s (22.2 minutes): 1115 s for the transmitter's rows, 145 s for its faults and 33 s for the core's rows, with SIGNOFF OPEN for the transmitter (only pending rows failed) and SIGNOFF PASS for the core. The results tables come from this run. Against the run of 113725d, most figures agreed to every printed digit. The largest moves were -0.13 dB in the GPS-band PSD at slow_hot and 1 Gpps, -0.013 dB in restart_first_pulse at fast, -0.006 dB in model_agreement at slow, +0.03 % in window_drift at slow and -0.05 ps in the ss die's window width.
 
+The clean-clone run of commit c9a2831, which changed only documents and the pending list, gave the same values.csv in 1464 s (24.4 minutes) with nothing else on the machine: 1278 s for the transmitter's rows, 117 s for its faults and 22 s for the core's rows. The same circuits and benches thus took 1332 and 1464 s on the same machine, so the margin under 25 minutes is between 0.6 and 2.8 minutes.
+
 # Fire path's dynamic range
 
 The discharge switch must pass a store of about 0.55 V at 50 Mpps without compressing and one of about 25 mV at 1 Gpps without adding its own pulse. Seven levers were compared on the short benches (`signoff sim`, one bench at one corner, outside CI), each against the same circuit, and none was taken into the design. Each has its record in doc/attempts:
@@ -341,7 +343,7 @@ Only the raised rail met the swing-per-volt aim at both corners, and it missed t
 
 ## Mismatch at 1 Gpps
 
-The switch charge is cancelled only as well as the switch and its dummies match, so ten trimmed mismatch samples at tt were run once at 1 Gpps (`make mismatch`, configuration `signoff/mismatch/mismatch_1000.toml`, extracted core, on commit a275ebd). The samples trimmed to codes 9 and 10, and the PSD peak ranged from -44.34 to -43.40 dBm/MHz, a sigma of 0.30 dB. The two stores' pulse energies differed by 0.17 to 1.40 dB at 1 Gpps, against 0.05 dB for the tt corner without mismatch, because each store's switch charge differs from the other's. The 50 Mpps balance row (store_energy_balance) does not see this, since it runs at the corners without mismatch.
+The switch charge is cancelled only as well as the switch and its dummies match, so ten trimmed mismatch samples at tt were run once at 1 Gpps (`make mismatch`, configuration `signoff/mismatch/mismatch_1000.toml`, extracted core, on commit a275ebd). The samples trimmed to codes 9 and 10, and the PSD peak ranged from -44.34 to -43.40 dBm/MHz, a sigma of 0.30 dB. The two stores' pulse energies differed by 0.17 to 1.40 dB at 1 Gpps, against 0.05 dB for the tt corner without mismatch. The likely cause is that each store's switch charge is cancelled by its own dummies, so their mismatch differs between the stores; this was not checked further. The 50 Mpps balance row (store_energy_balance) does not see this, since it runs at the corners without mismatch.
 
 ## Gate stress on the OUT-side dummies (open)
 

@@ -110,7 +110,6 @@ foreach run 15 1
   echo "gate_stress_$run = $&stress"
   wrdata switch_drive_{$run}_clk.txt v(clk)
   wrdata switch_drive_{$run}_ant.txt v(ant)
-  wrdata switch_drive_{$run}_gates.txt v(disa) v(disb) v(disa_n) v(disb_n) v(out)
 
   * Gates and channels of every switch and dummy on the stores, for their oxide stress
   wrdata switch_drive_{$run}_stress.txt v(disa) v(disa_n) v(dumpa) v(dumpa_n) v(xcore.xstore.csa) v(disb) v(disb_n) v(dumpb) v(dumpb_n) v(xcore.xstore.csb) v(out)

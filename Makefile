@@ -81,6 +81,23 @@ crossings-table:
 	    --row "reference_overshoot|Reference overshoot|at most 20 %" \
 	    --row "restart_first_pulse|First pulse after a clock stop|at most 1 dB"
 
+# Run the macro, trimmed, at the crossings of slow MOS with fast passives at 1.08 V
+.PHONY: tx-crossings
+tx-crossings: deps logic layout
+	signoff run -j 2 signoff/crossings/tx_crossings.toml
+
+# Write the design notes' table of those crossings from the run
+TX_CROSSINGS_VALUES ?= build/signoff/tx_crossings/spec/values.csv
+TX_CROSSINGS_RUN ?= make tx-crossings (signoff run of signoff/crossings/tx_crossings.toml)
+.PHONY: tx-crossings-table
+tx-crossings-table:
+	$(PYTHON) scripts/results_table.py $(TX_CROSSINGS_VALUES) doc/design_notes.md --name tx_crossings \
+	    --corners slow_fast_passives,slow_hot_fast_passives --run "$(TX_CROSSINGS_RUN)" \
+	    --note "Each die is trimmed at 27 C and 1.2 V, and the core is extracted." \
+	    --row "crossing_tx_sends|Symbol errors, 50 and 1000 Mpps|0|schematic, core extracted" \
+	    --row "crossing_psd_peak_50|PSD peak in 3.1 to 10.6 GHz, 50 Mpps|-54 to -41.3 dBm/MHz|schematic, core extracted" \
+	    --row "crossing_psd_peak_1000|PSD peak in 3.1 to 10.6 GHz, 1000 Mpps|-54 to -41.3 dBm/MHz|schematic, core extracted"
+
 # Run the trimmed mismatch samples at 1 Gpps once and list each sample's code and figures
 MISMATCH_JOBS ?= 2
 .PHONY: mismatch

@@ -393,3 +393,23 @@ The runs of the fire path's levers showed one more case.
        dummies take the stress off them in a first cut on the schematic
        core, which is not drawn yet (design notes).
      - ``switch_drive``, row ``switch_gate_stress``
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - ss, 1.08 V, passives bcs: the ramp ends before DIS opens, so
+       every one is lost at 50 Mpps at every temperature.
+     - serious
+     - Open. A bias-timed window cannot give the 250 ps that the DIS chain
+       needs there.
+     - rows ``crossing_*``

@@ -66,7 +66,7 @@ make          # build the logic and the core layout, run the macro at tt and pri
 make test     # unit tests of the measurement code, the trim, the logic testbenches and the model
 ```
 
-`make signoff` runs `signoff run signoff/argpulsetrim.toml`, which CI runs together with `signoff/lmpc_core.toml`. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Other targets: `make layout` draws the core into `build/lmpc_core.gds`, `make flow` runs tx_control through the kit's OpenROAD flow, `make trim-table` regenerates the trim ratios from the reference's code sweep, `make model-params` refreshes the logic testbench's model parameters from a model run at tt, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, `make mismatch` runs ten trimmed mismatch samples of the macro at 1 Gpps, and `make docs VALUES=...` and `make plots RUN_DIR=...` write the results tables and the datasheet plots from a run.
+`make signoff` runs `signoff run signoff/argpulsetrim.toml`, which CI runs together with `signoff/lmpc_core.toml`. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. Other targets: `make layout` draws the core into `build/lmpc_core.gds`, `make flow` runs tx_control through the kit's OpenROAD flow, `make trim-table` regenerates the trim ratios from the reference's code sweep, `make model-params` refreshes the logic testbench's model parameters from a model run at tt, `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges, `make tx-crossings` runs the trimmed macro at the crossings of ss transistors with fast passives at 1.08 V, `make mismatch` runs ten trimmed mismatch samples of the macro at 1 Gpps, and `make docs VALUES=...` and `make plots RUN_DIR=...` write the results tables and the datasheet plots from a run.
 
 ## Files
 

@@ -233,8 +233,7 @@ xpb Y B m VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+
 * stopped-clock guard: a weak long PMOS charges the timer, every window
 * empties it, and STOP rises once the timer passes the inverter trip
 .subckt drv_guard DMP_B STOP VDD VSS
-* timer trips after 43 ns at tt, 25 ns at ff and -40 C, above the 20 ns
-* symbol period at 50 Mpps with margin
+* timer must outlast the 20 ns symbol period at 50 Mpps at every corner
 xpc tm VSS VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdi DMP_B dmp VDD VSS drv_inv wn=0.5u wp=1u
 * reset switch, empties the timer to a few percent in the reset pulse of each edge

@@ -413,3 +413,9 @@ Later findings
      - Open. A bias-timed window cannot give the 250 ps that the DIS chain
        needs there.
      - rows ``crossing_*``
+   * - C2
+     - The datasheet overstated the drawn core's start-up overshoot, the
+       guard's trip time at fast and the trim span in PSD.
+     - minor
+     - The three sentences now state what holds.
+     - core start-up deck at code 0

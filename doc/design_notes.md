@@ -22,7 +22,7 @@ With final inverters at a fanout of about 1.5 the driver drew 1.7 mA at 1 Gpps, 
 
 ## Stopped-clock guard tripped inside a 50 Mpps symbol
 
-The guard timer first tripped after 19 ns at tt and 11 ns at ff and -40 C, so at 50 Mpps the driver held the store dumped and no pulse left the antenna. The timer capacitor was enlarged 2.2 times. The trip now lies between 25 ns (ff, 1.32 V, -40 C) and 78 ns (ss, 1.08 V, 85 C), by scaling of the measured 11.2 to 35.5 ns. The spread is wide because the timer current comes from a long PMOS. A timer current taken from the precharge reference would hold it within about 25 %.
+The guard timer first tripped after 19 ns at tt and 11 ns at ff and -40 C, so at 50 Mpps the driver held the store dumped and no pulse left the antenna. The timer capacitor was enlarged 2.2 times. Scaled from the measured 11.2 to 35.5 ns, the trip should now lie near 25 ns (ff, 1.32 V, -40 C) and 78 ns (ss, 1.08 V, 85 C). These are estimates, and the trip times were not simulated after the change. The spread is wide because the timer current comes from a long PMOS. A timer current taken from the precharge reference would hold it within about 25 %.
 
 ## Steering pair let the mirror output float up
 
@@ -76,7 +76,7 @@ A 4-bit array whose resistance (or conductance) is linear in the code has its la
 
 ## Start-up overshoot of the reference
 
-I_P reached 3.1 to 4.4 times its final value during start-up, because the kick current flows for as long as the OTA output needs to slew its 0.65 pF load, and the 6.5 pF mirror gate then recovers in about 37 ns. A longer kick device alone still overshot by 100 to 240 %, and at L = 3 to 4 um the slow corner missed 300 ns. A wider tail broke regulation at fast and code 15, and gating the sense device from the OTA's internal nodes stopped the kick from firing. The kick now also lifts the OTA output through a small NMOS (xmkickota), pulls the mirror gate weakly, and its sense device is weaker. Overshoot is under 1 % at every corner.
+I_P reached 3.1 to 4.4 times its final value during start-up, because the kick current flows for as long as the OTA output needs to slew its 0.65 pF load, and the 6.5 pF mirror gate then recovers in about 37 ns. A longer kick device alone still overshot by 100 to 240 %, and at L = 3 to 4 um the slow corner missed 300 ns. A wider tail broke regulation at fast and code 15, and gating the sense device from the OTA's internal nodes stopped the kick from firing. The kick now also lifts the OTA output through a small NMOS (xmkickota), pulls the mirror gate weakly, and its sense device is weaker. Overshoot is under 1 % at every corner on the schematic. The drawn core overshoots more at code 0 (Operation in the datasheet).
 
 ## Reference start-up from code 0
 

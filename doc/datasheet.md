@@ -26,7 +26,7 @@ The window is timed by a bias current, not by gate delays. The window bias force
 
 The store is held dumped (HOLD) while EN or RESET_N is low, after a reset until you have written the trim code, and until the first rising CLK edge after that. The first symbol after HOLD ends carries no data. The driver also holds the store dumped when no CLK edge has come for about 40 ns, so that a stopped clock does not leave a charged store to fire at the next edge. The store charges for the whole time before the guard trips. You should stop the clock only with EN low, and keep CLK low (or DATA zero) for 300 ns after EN rises, so that the reference has settled before the first pulse. In a run of the `running_enable` bench at tt (`signoff sim signoff/argpulsetrim.toml running_enable --corner tt`, 200 Mpps, all ones, code 8, outside CI), a clock that ran through the EN rise sent its first pulse 10 ns after EN at -11.4 dB against the settled pulses, and the pulses came within 1 dB after 140 ns.
 
-The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P. The trim resistor combines rhigh and rsil in every segment, so that their temperature coefficients cancel. The reference settles from any code within 300 ns. Its overshoot is under 1 % on the schematic, but on the drawn core it exceeds 1 % at code 0 at the slow and fast corners (13.5 % and 1.8 % in a run of the core start-up deck outside CI, enabled at code 0 with OUT at 0 V).
+The precharge reference forces VREF across a trim resistor through an OTA and an NMOS follower, and mirrors the follower current 1:6 to I_P. The trim resistor combines rhigh and rsil in every segment, so that their temperature coefficients cancel. The reference settles from any code within 300 ns. Its overshoot is under 1 % on the schematic, but on the drawn core it exceeds 1 % at code 0 at the slow and fast corners (13.5 % and 1.8 % in a run outside CI of a copy of the core start-up deck, enabled at code 0 after 1 us off, with OUT at 0 V).
 
 ## Trim procedure
 
@@ -36,7 +36,7 @@ The precharge reference forces VREF across a trim resistor through an OTA and an
 4. Run `python3 scripts/trim.py --vpp8 VPP8 --target 0.21`. It returns the code whose designed current ratio brings `Vpp8` nearest to the 0.21 V target in dB. If even code 0 or code 15 leaves the die more than one step from the target, it prints the reason and exits with status 2, and you must reject the die.
 5. Store the code in your nonvolatile memory, and write it after every reset, because the register returns to 8 and HOLD blocks transmission until a write.
 
-The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of I_P squared, with steps of 0.33 to 0.93 dB of I_P squared. The PSD moves less than I_P squared, because the discharge switch compresses the large pulses and adds its own charge to the small ones (Limitations). They come from the reference's code sweep at the typical corner (`make trim-table`). The code is held at every supply and temperature. In the CI run named under Results, the 0.21 V target put the typical die on code 9, the slow and slow_hot dies on code 13 and the fast die on code 6, so no corner die sits on an end code.
+The designed ratios I_P(code)/I_P(8) run from 0.640 (code 0) to 1.832 (code 15), a span of 9.1 dB of I_P squared, with steps of 0.33 to 0.93 dB of I_P squared. They come from the reference's code sweep at the typical corner (`make trim-table`). The PSD moves less than I_P squared, because the discharge switch compresses the large pulses and adds its own charge to the small ones (Limitations). The code is held at every supply and temperature. In the CI run named under Results, the 0.21 V target put the typical die on code 9, the slow and slow_hot dies on code 13 and the fast die on code 6, so no corner die sits on an end code.
 
 ![I_P against trim code](trim_current.png)
 

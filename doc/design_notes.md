@@ -336,6 +336,8 @@ The clean-clone run of commit 0fcb557 (KLU) with an empty HOME and nothing else 
 
 The clean-clone run of commit c9a2831, which changed only documents and the pending list, gave the same values.csv in 1464 s (24.4 minutes) with nothing else on the machine: 1278 s for the transmitter's rows, 117 s for its faults and 22 s for the core's rows. The same circuits and benches thus took 1332 and 1464 s on the same machine, so the margin under 25 minutes is between 0.6 and 2.8 minutes.
 
+The clean-clone run of commit 448849f with an empty HOME and nothing else on the machine, whose circuits differ from those of 0fcb557 by a comment only, took 1058 s (17.6 minutes), with SIGNOFF OPEN for the transmitter (only pending rows failed, faults 4 of 4) and SIGNOFF PASS for the core. Every figure of the results tables came out as in the run of 0fcb557, so the tables still name that run. Its CPU time was not measured.
+
 # Fire path's dynamic range
 
 The discharge switch must pass a store of about 0.55 V at 50 Mpps without compressing and one of about 25 mV at 1 Gpps without adding its own pulse. Seven levers were compared on the short benches (`signoff sim`, one bench at one corner, outside CI), each against the same circuit, and none was taken into the design. Each has its record in doc/attempts:

@@ -418,4 +418,4 @@ Later findings
        guard's trip time at fast and the trim span in PSD.
      - minor
      - The three sentences now state what holds.
-     - core start-up deck at code 0
+     - a changed copy of the core start-up deck, run once outside CI

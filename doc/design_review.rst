@@ -407,12 +407,14 @@ Later findings
      - Fix, or reason for none
      - Covered by
    * - C1
-     - ss, 1.08 V, passives bcs: the ramp ends before DIS opens, so
-       every one is lost at 50 Mpps at every temperature.
+     - ss, passives bcs, low supply: the ramp ends before DIS opens, so
+       every one is lost at 50 Mpps at 1.08 V at every temperature, and
+       at 85 C also at 1.14 V.
      - serious
      - Open. A bias-timed window cannot give the 250 ps that the DIS chain
-       needs there.
-     - rows ``crossing_*``
+       needs at 1.08 V.
+     - rows ``crossing_*`` at 1.08 V; the 1.14 V case by a whole-macro run
+       outside the project's configurations
    * - C2
      - The datasheet overstated the drawn core's start-up overshoot, the
        guard's trip time at fast and the trim span in PSD.

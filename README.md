@@ -1,6 +1,6 @@
 # argpulsetrim
 
-argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 85 C). It sends one on-off keyed pulse in the 3.1 to 10.6 GHz band at each rising edge of the symbol clock when the symbol is a one, at any pulse repetition rate (PRR) from 50 Mpps to 1 Gpps. One 4-bit trim code, found once on the production tester, sets the PSD peak under the -41.3 dBm/MHz EIRP limit.
+argpulsetrim is an IR-UWB impulse transmitter macro for IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 85 C, except as noted under Limitations in `doc/datasheet.md` for dies with ss transistors and fast passives at a low supply). It sends one on-off keyed pulse in the 3.1 to 10.6 GHz band at each rising edge of the symbol clock when the symbol is a one, at any pulse repetition rate (PRR) from 50 Mpps to 1 Gpps. One 4-bit trim code, found once on the production tester, sets the PSD peak under the -41.3 dBm/MHz EIRP limit.
 
 The pulses come from limited monocycle precharge (LMPC). A constant current I_P charges one of two 4 pF storage capacitors, C_A or C_B, from one rising clock edge to the next, so its voltage V_C grows with the symbol period and each line of the OOK spectrum carries nearly the same power at every PRR. At each rising edge I_P moves to the other store, which was emptied during the symbol just ended, and the charged store fires. For a one, its discharge switch joins it to the shaping ladder, and its dump switch then grounds it while the discharge switch is still closed, which shapes a doublet. For a zero, the store is only dumped. The fired store stays dumped until the falling edge and floats empty until its next precharge. How long the discharge switch stays closed, and when the dump starts, are timed by a bias current (VDD/4 over an rppd resistor) that charges a small capacitor from each rising edge, so they follow that resistor and capacitor rather than gate delays.
 

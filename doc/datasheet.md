@@ -146,5 +146,5 @@ After each 50 Mpps pulse OUT rings below ground while the OUT-side dummies of th
 
 Ten trimmed mismatch samples at tt and 1 Gpps (`make mismatch`, run once outside CI on commit a275ebd) gave PSD peaks from -44.34 to -43.40 dBm/MHz, a sigma of 0.30 dB, and the two stores' pulse energies differed by 0.17 to 1.40 dB, against 0.05 dB without mismatch.
 
-The window is timed by the bias current, but its DIS-to-DUMP delay still moves 16.2 % at slow, and its DIS width 14.0 % at slow_hot, against the same die at 27 C and 1.2 V (window bench), against 10 %, mostly with the supply. With ss transistors and passives at bcs, at the low end of the supply range, the window closes before the discharge switch has opened, so the macro loses its pulses. At 50 Mpps every one was lost at 1.08 V at every temperature that was run (-40, 27 and 85 C), and at 85 C also at 1.14 V. At 1.08 V, in `make tx-crossings` (core extracted, run outside CI, each die trimmed at 27 C and 1.2 V), every one was lost at 50 Mpps at -40 C and 85 C, and at 1000 Mpps at 85 C, with PSD peaks of -80.26 and -85.00 dBm/MHz at 50 Mpps and -70.68 dBm/MHz at 1000 Mpps and 85 C. A run at 27 C and 1.08 V lost every one at both rates. Only at -40 C and 1000 Mpps were the ones sent, at -47.13 dBm/MHz. The 1.14 V case is not from a run of the project's configurations: a run of the whole macro at code 8 (tx_control as its gate netlist, core extracted, 50 Mpps) lost every one at 85 C and 1.14 V, and sent the ones at 27 C and 1.14 V and at 85 C and 1.2 V. No other supply between 1.08 and 1.2 V was run on this die. Three changes of the window were tried and none met these rows (design notes, window collapse). At the slow_hot crossing with a schematic core the two stores' voltages at 1 Gpps differ by 2.1 %, against 2 %. `signoff/pending` lists what is still open, with its figures.
+The window is timed by the bias current, but its DIS-to-DUMP delay still moves 16.2 % at slow, and its DIS width 14.0 % at slow_hot, against the same die at 27 C and 1.2 V (window bench), against 10 %, mostly with the supply. With ss transistors and passives at bcs, at the low end of the supply range, the window closes before the discharge switch has opened, so the macro loses its pulses. At 1.08 V, in `make tx-crossings` (core extracted, run outside CI, each die trimmed at 27 C and 1.2 V), every one was lost at 50 Mpps at -40 C and 85 C, and at 1000 Mpps at 85 C, with PSD peaks of -80.26 and -85.00 dBm/MHz at 50 Mpps and -70.68 dBm/MHz at 1000 Mpps and 85 C. A run at 27 C and 1.08 V lost every one at both rates. Only at -40 C and 1000 Mpps were the ones sent, at -47.13 dBm/MHz. The loss is not confined to 1.08 V: a run of the whole macro at code 8 (tx_control as its gate netlist, core extracted, 50 Mpps), which is not one of the project's configurations, also lost every one at 85 C and 1.14 V, and sent the ones at 27 C and 1.14 V and at 85 C and 1.2 V. No other supply between 1.08 and 1.2 V was run on this die. Three changes of the window were tried and none met these rows (design notes, window collapse). At the slow_hot crossing with a schematic core the two stores' voltages at 1 Gpps differ by 2.1 %, against 2 %. `signoff/pending` lists what is still open, with its figures.
 
